@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname weight=@weight wn=@wn wp=@wp wvn=@wvn wvp=@wvp"
+template="name=x1 weight=1 wn=0.42 wp=0.84 wvn=0.42 wvp=0.84"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 -60 50 60 50 {}
+L 4 -60 -50 -60 50 {}
+L 4 60 -50 60 50 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vdd dir=inout}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=vss dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vcm dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=drv_n dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=top dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=b dir=in}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 20 -60 20 {}
+L 4 60 0 80 0 {}
+L 4 -80 40 -60 40 {}
+T {@name} -55 -65 0 0 0.2 0.2 {}
+T {@symname weight=@weight} -55 55 0 0 0.2 0.2 {}
+T {vdd} -55 -45 0 0 0.15 0.15 {}
+T {vss} -55 -25 0 0 0.15 0.15 {}
+T {vcm} -55 -5 0 0 0.15 0.15 {}
+T {drv_n} -55 15 0 0 0.15 0.15 {}
+T {b} -55 35 0 0 0.15 0.15 {}
+T {top} 55 -5 0 1 0.15 0.15 {}
