@@ -1,0 +1,132 @@
+# Figures computed from ngspice results by the calibration benches
+
+namespace eval measure {
+    namespace export *
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+# PARSING
+
+# Lines "name = number" from an ngspice log, as a dict. A failed measure or
+# a value that is not a number stops the bench, because ngspice would
+# otherwise leave an older value under the same name.
+proc measure::values {text} {
+    variable number
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*failed} $line -> name] ||
+            [regexp -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+).*failed} $line -> name]} {
+            error "measure $name failed"
+        }
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![regexp "^$number\$" $value]} {
+                error "value of $name is not a number: $value"
+            }
+            dict set found [string tolower $name] [expr {double($value)}]
+        }
+    }
+    return $found
+}
+
+# The named values, in order; a missing one is an error.
+proc measure::pick {found args} {
+    set picked {}
+    foreach name $args {
+        if {![dict exists $found $name]} {
+            error "ngspice printed no value for $name"
+        }
+        lappend picked [dict get $found $name]
+    }
+    return $picked
+}
+
+# CALIBRATION
+
+# The code held on the bit lines b0..b6 (levels in volts, LSB first). A level
+# between 20% and 80% of the supply is undecided and stops the bench.
+proc measure::code {levels supply} {
+    if {[llength $levels] != 7} {
+        error "expected 7 bit levels, got [llength $levels]"
+    }
+    set code 0
+    set weight 1
+    foreach level $levels {
+        if {$level > 0.8 * $supply} {
+            incr code $weight
+        } elseif {$level >= 0.2 * $supply} {
+            error "bit level $level V is neither low nor high at a $supply V supply"
+        }
+        set weight [expr {$weight * 2}]
+    }
+    return $code
+}
+
+# Comparator clocks from reset release to done: the rising clock edges at
+# first_edge + k * period that fall in (release, done].
+proc measure::clocks {release done first_edge period} {
+    if {$done <= $release} {
+        error "done rose at $done s, not after the reset release at $release s"
+    }
+    set first [expr {int(floor(($release - $first_edge) / $period)) + 1}]
+    set last [expr {int(floor(($done - $first_edge) / $period))}]
+    return [expr {$last - $first + 1}]
+}
+
+# Delay of the comparator clock after the sine's rising zero crossing, so that
+# it samples the peak of the TIA's response to a larger array. The response
+# phasor is taken against an AC source of phase 0 (a cosine), and the bench
+# sine is sin(wt), so the peak lies at wt = 90 deg - phase.
+proc measure::sample_delay {response_re response_im period} {
+    if {$response_re == 0.0 && $response_im == 0.0} {
+        error "the TIA output does not move with the array code"
+    }
+    set phase [expr {atan2($response_im, $response_re) * 180.0 / acos(-1)}]
+    set angle [expr {fmod(90.0 - $phase + 720.0, 360.0)}]
+    return [expr {$angle / 360.0 * $period}]
+}
+
+# RESIDUAL
+
+# Residual capacitance and in-phase conductance at the TIA input, from the
+# output phasors without (va) and with (vb) the reference capacitor from drv
+# to the TIA input. Ceq = Cref * Re(va / (vb - va)), G = -w * Cref * Im(...).
+proc measure::residual {va vb frequency reference} {
+    lassign $va ar ai
+    lassign $vb br bi
+    set dr [expr {$br - $ar}]
+    set di [expr {$bi - $ai}]
+    set norm [expr {$dr * $dr + $di * $di}]
+    if {$norm == 0.0} {
+        error "the reference capacitor does not move the TIA output"
+    }
+    set ratio_re [expr {($ar * $dr + $ai * $di) / $norm}]
+    set ratio_im [expr {($ai * $dr - $ar * $di) / $norm}]
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    return [dict create \
+        capacitance [expr {$reference * $ratio_re}] \
+        conductance [expr {-$omega * $reference * $ratio_im}]]
+}
+
+# SENSITIVITY
+
+# Detector slope in mV/kOhm over the Rm interval, sign kept: positive when det
+# falls as Rm grows.
+proc measure::sensitivity {det_low det_high rm_low rm_high} {
+    if {$rm_high <= $rm_low} {
+        error "Rm interval $rm_low to $rm_high ohm is empty or reversed"
+    }
+    return [expr {($det_low - $det_high) * 1e3 / (($rm_high - $rm_low) / 1e3)}]
+}
+
+# Sine phase (degrees, for ngspice's SIN) that starts the motional branch at
+# its steady state with zero current, and the voltage across Cm at that
+# instant. The phasors are the AC response to a source of phase 0 and the
+# transient sine's amplitude.
+proc measure::steady_start {current_re current_im capacitor_re capacitor_im amplitude} {
+    set degrees [expr {180.0 / acos(-1)}]
+    set alpha [expr {atan2($current_im, $current_re)}]
+    set phase [expr {-$alpha}]
+    set shift [expr {$phase - acos(-1) / 2.0}]
+    set voltage [expr {$amplitude * ($capacitor_re * cos($shift) - $capacitor_im * sin($shift))}]
+    return [list [expr {fmod($phase * $degrees + 720.0, 360.0)}] $voltage]
+}

@@ -1,0 +1,150 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. bench measure.tcl]
+
+# Output phasors of an ideal TIA (Rf 18 kOhm, Cf 1.3 pF) for a residual
+# capacitance and conductance at its input, without and with the 1 pF
+# reference from drv.
+proc ideal_phasors {capacitance conductance frequency} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set drive 0.5
+    set rf 18e3
+    set cf 1.3e-12
+    set den_re 1.0
+    set den_im [expr {$omega * $rf * $cf}]
+    set den [expr {$den_re * $den_re + $den_im * $den_im}]
+    set z_re [expr {-$rf * $den_re / $den}]
+    set z_im [expr {$rf * $den_im / $den}]
+    set phasors {}
+    foreach extra {0.0 1e-12} {
+        set i_re [expr {$conductance * $drive}]
+        set i_im [expr {$omega * ($capacitance + $extra) * $drive}]
+        lappend phasors [list [expr {$z_re * $i_re - $z_im * $i_im}] [expr {$z_re * $i_im + $z_im * $i_re}]]
+    }
+    return $phasors
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# RESIDUAL
+test residual-positive {+100 fF reads +100 fF} -body {
+    lassign [ideal_phasors 100e-15 0.0 9.88e6] va vb
+    near [expr {[dict get [measure::residual $va $vb 9.88e6 1e-12] capacitance] * 1e15}] 100.0 0.01
+} -result 1
+
+test residual-negative {-100 fF reads -100 fF, so its magnitude is 100} -body {
+    lassign [ideal_phasors -100e-15 0.0 9.88e6] va vb
+    set value [expr {[dict get [measure::residual $va $vb 9.88e6 1e-12] capacitance] * 1e15}]
+    list [near $value -100.0 0.01] [near [expr {abs($value)}] 100.0 0.01]
+} -result {1 1}
+
+test residual-conductance {in-phase conductance keeps its sign and size} -body {
+    lassign [ideal_phasors 40e-15 5e-6 9.88e6] va vb
+    set found [measure::residual $va $vb 9.88e6 1e-12]
+    list [near [expr {[dict get $found conductance] * 1e6}] 5.0 0.001] \
+         [near [expr {[dict get $found capacitance] * 1e15}] 40.0 0.01]
+} -result {1 1}
+
+test residual-conductance-negative {a negative conductance reads negative} -body {
+    lassign [ideal_phasors 0.0 -3e-6 9.88e6] va vb
+    near [expr {[dict get [measure::residual $va $vb 9.88e6 1e-12] conductance] * 1e6}] -3.0 0.001
+} -result 1
+
+test residual-no-reference {an unmoved output is an error} -body {
+    measure::residual {0.1 0.2} {0.1 0.2} 9.88e6 1e-12
+} -returnCodes error -match glob -result {*does not move*}
+
+# PARSING
+test values-read {names and numbers from a log} -body {
+    measure::values "Doing analysis\nva_re = 1.5e-03\n  VA_IM   = -2\nnoise line"
+} -result {va_re 0.0015 va_im -2.0}
+
+test values-failed {a failed measure stops the bench} -body {
+    measure::values "t_done = failed"
+} -returnCodes error -match glob -result {*t_done failed*}
+
+test values-failed-meas {ngspice's own failure line stops the bench} -body {
+    measure::values ".meas tran t_done when v(done)=0.9 rise=1 failed!"
+} -returnCodes error -match glob -result {*t_done failed*}
+
+test values-garbled {a garbled number stops the bench} -body {
+    measure::values "va_re = 1.2.3"
+} -returnCodes error -match glob -result {*not a number*}
+
+test pick-missing {a missing value stops the bench} -body {
+    measure::pick [dict create va_re 1.0] va_re va_im
+} -returnCodes error -match glob -result {*no value for va_im*}
+
+# CALIBRATION
+test code-read {bit levels LSB first} -body {
+    measure::code {1.79 0.01 1.8 0.0 0.0 0.02 1.78} 1.8
+} -result 69
+
+test code-undecided {a mid-rail bit is an error} -body {
+    measure::code {1.79 0.9 1.8 0.0 0.0 0.02 1.78} 1.8
+} -returnCodes error -match glob -result {*neither low nor high*}
+
+test code-count {six levels are an error} -body {
+    measure::code {1.8 0 0 0 0 0} 1.8
+} -returnCodes error -match glob -result {*expected 7*}
+
+test clocks-count {edges after the release up to done} -body {
+    measure::clocks 1.15e-6 7.45e-6 0.1e-6 0.2e-6
+} -result 31
+
+test clocks-on-edge {done just after an edge counts that edge} -body {
+    measure::clocks 1.15e-6 1.7001e-6 0.1e-6 0.2e-6
+} -result 3
+
+test clocks-order {done before the release is an error} -body {
+    measure::clocks 7.45e-6 1.15e-6 0.1e-6 0.2e-6
+} -returnCodes error -match glob -result {*not after*}
+
+test delay-ideal {an ideal inverting path samples at the zero crossing} -body {
+    near [measure::sample_delay 0.0 1.0 200e-9] 0.0 1e-15
+} -result 1
+
+test delay-lag {a 10 degree lag delays the clock by 10/360 of a period} -body {
+    set phase [expr {80.0 * acos(-1) / 180.0}]
+    near [measure::sample_delay [expr {cos($phase)}] [expr {sin($phase)}] 200e-9] [expr {200e-9 * 10.0 / 360.0}] 1e-15
+} -result 1
+
+test delay-inverted {a sign flip moves the sample by half a period} -body {
+    set phase [expr {80.0 * acos(-1) / 180.0}]
+    near [measure::sample_delay [expr {-cos($phase)}] [expr {-sin($phase)}] 200e-9] [expr {200e-9 * 190.0 / 360.0}] 1e-15
+} -result 1
+
+test delay-flat {no response is an error} -body {
+    measure::sample_delay 0.0 0.0 200e-9
+} -returnCodes error -match glob -result {*does not move*}
+
+# SENSITIVITY
+test sensitivity-known {10 mV over 4 kOhm is 2.5 mV/kOhm} -body {
+    near [measure::sensitivity 1.100 1.090 37e3 41e3] 2.5 1e-9
+} -result 1
+
+test sensitivity-sign {a rising det gives a negative slope} -body {
+    near [measure::sensitivity 1.090 1.100 37e3 41e3] -2.5 1e-9
+} -result 1
+
+test sensitivity-interval {a reversed interval is an error} -body {
+    measure::sensitivity 1.1 1.0 41e3 37e3
+} -returnCodes error -match glob -result {*empty or reversed*}
+
+# STEADY START
+test steady-resonance {at resonance the sine starts at phase 0 with Cm at its low extreme} -body {
+    set current 12.8e-6
+    set reactance 1.918e6
+    lassign [measure::steady_start $current 0.0 0.0 [expr {-$current * $reactance}] 1.0] phase voltage
+    list [near $phase 0.0 1e-9] [near $voltage [expr {-$current * $reactance}] 1e-9]
+} -result {1 1}
+
+test steady-lag {a current lagging by 30 degrees advances the sine by 30} -body {
+    set angle [expr {-30.0 * acos(-1) / 180.0}]
+    lassign [measure::steady_start [expr {cos($angle)}] [expr {sin($angle)}] 1.0 0.0 1.0] phase
+    near $phase 30.0 1e-9
+} -result 1
+
+cleanupTests
