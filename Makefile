@@ -11,6 +11,8 @@ CORNER ?= tt
 
 all: netlist rtl
 
+CORNERS = $(shell awk '/^\[\[corner\]\]/ {inside = 1; next} inside && /^name/ {gsub(/[" ]/, ""); sub(/name=/, ""); print; inside = 0}' signoff/readout.limits.toml)
+
 # SCHEMATICS
 netlist: $(NETLISTS)
 
@@ -18,6 +20,17 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< > build/xschem/$*.xschem.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.xschem.log)"; rm -f $@; exit 1; }
+
+# CALIBRATION AT ONE CORNER
+cal:
+	@if [ -z "$(filter $(CORNER),$(CORNERS))" ] || [ "$(words $(CORNER))" != 1 ]; then \
+		echo "make cal: unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; fi
+	@$(MAKE) --no-print-directory all
+	signoff sim signoff/readout.toml cal --corner $(CORNER) --at c0=$(C0) --out build/cal/$(CORNER)
+
+# PROJECT TESTS
+test: all
+	tclsh tests/all.tcl
 
 clean:
 	rm -rf build

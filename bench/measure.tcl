@@ -40,6 +40,16 @@ proc measure::pick {found args} {
     return $picked
 }
 
+# A SPICE number such as 4.15p, 4150f or 4.15e-12; anything else is an error.
+proc measure::spice_number {text} {
+    variable number
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 {} 1}
+    if {![regexp -nocase "^($number)(meg|\[tgkmunpf\]?)\[a-z\]*\$" [string trim $text] -> mantissa suffix]} {
+        error "'$text' is not a number"
+    }
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
 # CALIBRATION
 
 # The code held on the bit lines b0..b6 (levels in volts, LSB first). A level

@@ -23,10 +23,12 @@ proc readout::setting {name} {
     return $::env($name)
 }
 
+# A C0 outside the array's range is calibrated and flagged by sat; one that
+# is no capacitance at all stops the bench.
 proc readout::capacitance {name} {
-    set value [setting $name]
-    if {![string is double -strict $value] || $value <= 0.0 || $value > 20e-12} {
-        error "$name = $value is not a capacitance in farads between 0 and 20 pF"
+    set text [setting $name]
+    if {[catch {measure::spice_number $text} value] || $value <= 0.0 || $value > 20e-12} {
+        error "$name = $text is not a capacitance between 0 and 20 pF (for example 4.15p)"
     }
     return $value
 }

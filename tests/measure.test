@@ -77,6 +77,14 @@ test pick-missing {a missing value stops the bench} -body {
     measure::pick [dict create va_re 1.0] va_re va_im
 } -returnCodes error -match glob -result {*no value for va_im*}
 
+test number-suffix {SPICE suffixes scale the number} -body {
+    lmap text {4.15p 4150f 4.15e-12 2MEG} {format %.4g [measure::spice_number $text]}
+} -result {4.15e-12 4.15e-12 4.15e-12 2e+06}
+
+test number-garbled {a garbled number is an error} -body {
+    measure::spice_number 4.1.5p
+} -returnCodes error -match glob -result {*not a number*}
+
 # CALIBRATION
 test code-read {bit levels LSB first} -body {
     measure::code {1.79 0.01 1.8 0.0 0.0 0.02 1.78} 1.8

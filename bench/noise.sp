@@ -1,0 +1,51 @@
+input current noise at 9.88 MHz
+
+.include ../spice/drive_p.spice
+.include ../spice/drive_n.spice
+.include ../spice/readout.spice
+.option sparse
+
+xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 det readout
+
+* SUPPLIES AND REFERENCES
+* vcm is decoupled at the pin as a host chip would do; its source
+* resistance stays noisy.
+vdd vdd 0 {vdd}
+vcm_source vcm_source 0 {vdd/2}
+rcm vcm_source vcm 200
+ccm vcm 0 1n
+vref_source vref_source 0 {vdd/2}
+rref vref_source vref 1k
+vclock clk 0 0
+
+* SINE INPUT AT ITS QUIESCENT LEVEL
+vsine sine_source 0 {vdd/2}
+rsine sine_source sine 50 noisy=0
+
+* BENCH RESONATOR
+* Its elements are noiseless, since the row is the readout's own noise.
+c0 drv sense 4.15p
+rmotional drv m1 39k noisy=0
+cmotional m1 m2 8.4f
+lmotional m2 sense 30.9m
+
+* CODE 44
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 {vdd}
+vb3 b3 0 {vdd}
+vb4 b4 0 0
+vb5 b5 0 {vdd}
+vb6 b6 0 0
+
+* TEST CURRENT
+iin 0 sense dc 0 ac 1
+
+.control
+noise v(xdut.tia_out) iin lin 1 9.88meg 9.88meg
+setplot noise1
+let in_pa = inoise_spectrum[0] * 1e12
+let out_nv = onoise_spectrum[0] * 1e9
+print in_pa out_nv
+.endc
+.end

@@ -1,0 +1,43 @@
+supply power while measuring at 9.88 MHz
+
+.include ../spice/drive_p.spice
+.include ../spice/drive_n.spice
+.include ../spice/readout.spice
+
+xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 det readout
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vcm_source vcm_source 0 {vdd/2}
+rcm vcm_source vcm 200
+vref_source vref_source 0 {vdd/2}
+rref vref_source vref 1k
+
+* SINE AND CLOCK
+vsine sine_source 0 dc {vdd/2} sin({vdd/2} 0.5 9.88meg)
+rsine sine_source sine 50
+vclock_source clock_source 0 pulse({vdd} 0 20n 0.2n 0.2n 99.8n 200n)
+xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+
+* BENCH RESONATOR
+c0 drv sense 4.15p
+rmotional drv m1 39k
+cmotional m1 m2 8.4f
+lmotional m2 sense 30.9m
+
+* CODE 44
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 {vdd}
+vb3 b3 0 {vdd}
+vb4 b4 0 0
+vb5 b5 0 {vdd}
+vb6 b6 0 0
+
+* The vcm source's share is counted too, since the IP draws it.
+.save i(vdd) i(vcm_source)
+.tran 0.2n 2u 0 1n
+.meas tran supply_current avg i(vdd) from=1u to=2u
+.meas tran vcm_current avg i(vcm_source) from=1u to=2u
+.meas tran power_mw param='-(supply_current * vdd + vcm_current * vdd / 2) * 1e3'
+.end

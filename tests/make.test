@@ -1,0 +1,28 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc make_cal {args} {
+    global root
+    catch {exec make -s -C $root cal {*}$args 2>@1} output options
+    list [dict get $options -code] $output
+}
+
+# BAD INPUTS
+test cal-unknown-corner {an unknown corner stops with the list of corners} -body {
+    lassign [make_cal CORNER=nocorner] code output
+    list $code [string match "*unknown CORNER 'nocorner'*tt ss ss_cold ff*" $output]
+} -result {1 1}
+
+test cal-garbled-c0 {a garbled C0 stops with a clear error} -body {
+    lassign [make_cal C0=4.1.5p CORNER=tt] code output
+    string match "*C0 = 4.1.5p is not a capacitance*" $output
+} -result 1
+
+# OUT OF RANGE
+test cal-above-range {a C0 above the array finishes and reports sat} -body {
+    lassign [make_cal C0=9p CORNER=tt] code output
+    list [regexp {sat=1\M} $output] [regexp {code=127\M} $output]
+} -result {1 1}
+
+cleanupTests
