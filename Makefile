@@ -32,6 +32,8 @@ cal:
 test: all
 	tclsh tests/all.tcl
 
+build/xschem/array.spice: xschem/array_bit.sch xschem/array_bit.sym
+
 clean:
 	rm -rf build
 
