@@ -7,7 +7,8 @@ namespace eval measure {
 
 # PARSING
 
-# Lines "name = number" from an ngspice log, as a dict. A failed measure or
+# Lines "name = number" from an ngspice log, as a dict; a measure's trailing
+# "at=" or "from= to=" is allowed. A failed measure or
 # a value that is not a number stops the bench, because ngspice would
 # otherwise leave an older value under the same name.
 proc measure::values {text} {
@@ -18,7 +19,7 @@ proc measure::values {text} {
             [regexp -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+).*failed} $line -> name]} {
             error "measure $name failed"
         }
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:at|from|to|targ|trig)\s*=.*)?\s*$} $line -> name value]} {
             if {![regexp "^$number\$" $value]} {
                 error "value of $name is not a number: $value"
             }

@@ -95,7 +95,11 @@ proc readout::simulate {name text} {
     close $handle
     set log [file join $folder $name.log]
     set started [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
         error "ngspice failed on $name ($message); see $log"
     }
     set handle [open $log]

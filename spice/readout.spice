@@ -19,5 +19,8 @@ xtia vdd vss ib_tia vcm sense tia_out tia_out tia
 xpeakdet vdd vss ib_pd vcm tia_out pd_drain pd_drain det peakdet
 
 * COMPARATOR
+* vref is decoupled on chip, because the latch's kickback through the host's
+* source impedance moved it by 100 mV at each decision.
 xcomparator vdd vss clk tia_out vref cmp comparator
+xvref_decouple vref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mf=1 m=1 $ 3.2 pF, kick under 2 mV
 .ends readout

@@ -61,6 +61,10 @@ test values-read {names and numbers from a log} -body {
     measure::values "Doing analysis\nva_re = 1.5e-03\n  VA_IM   = -2\nnoise line"
 } -result {va_re 0.0015 va_im -2.0}
 
+test values-measure {a measure's trailing time is allowed} -body {
+    measure::values "tia_max             =  1.249339e+00 at=  1.122013e-06"
+} -result {tia_max 1.249339}
+
 test values-failed {a failed measure stops the bench} -body {
     measure::values "t_done = failed"
 } -returnCodes error -match glob -result {*t_done failed*}

@@ -1,0 +1,7 @@
+# Array MSB switch too slow at ss_cold
+
+The first array sized the drv_n transmission gate of the MSB at 24 um (lvt nMOS) and 48 um (lvt pMOS, L 0.35 um). The array step bench gave an MSB RonC of 0.22 ns at tt and 0.75 ns at ss_cold, against the 0.2 ns that keeps the array's in-phase current small at 9.88 MHz.
+
+Cause: at 1.62 V the gates see only about 0.3 V of overdrive at mid-rail, and the lvt pMOS cannot be shorter than 0.35 um.
+
+Fix: the drv_n gates were made four times wider (1.5 um nMOS and 3 um pMOS per unit capacitor). The MSB RonC is now 0.064 ns at tt, 0.16 ns at ss and 0.21 ns at ss_cold, just above the aim at the coldest corner.
