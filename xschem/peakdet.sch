@@ -66,11 +66,11 @@ C {lab_pin.sym} 880 0 0 0 {name=l_Mc_g lab=gate}
 C {lab_pin.sym} 920 -30 0 1 {name=l_Mc_s lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l_Mc_b lab=vdd}
 T {charging pMOS, a few uA at each peak} 940 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=Rz W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=Rz W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 70 0 0 {name=l_rz_p lab=out}
 C {lab_pin.sym} 1100 130 0 0 {name=l_rz_m lab=det}
 C {lab_pin.sym} 1080 100 0 0 {name=l_rz_b lab=vss}
-T {Rz near 20 kOhm: the tracking loop's zero with Ch} 1140 100 0 0 0.15 0.15 {}
+T {Rz near 10 kOhm: the tracking loop's zero with Ch, low enough for the peak charging current} 1140 100 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 100 0 0 {name=Ch model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 0 {name=l_ch_p lab=det}
 C {lab_pin.sym} 1300 130 0 0 {name=l_ch_m lab=vss}
@@ -84,3 +84,7 @@ C {capa.sym} 1100 300 0 0 {name=cwire_in value=20f m=1}
 C {lab_pin.sym} 1100 270 0 0 {name=l_cw_p lab=in}
 C {lab_pin.sym} 1100 330 0 0 {name=l_cw_m lab=vss}
 T {wire load until drawn: the TIA output runs about 150 um to this block} 1140 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=Cc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 270 0 0 {name=l_cc_p lab=vdd}
+C {lab_pin.sym} 900 330 0 0 {name=l_cc_m lab=gate}
+T {Cc 0.2 pF: sets the loop's crossing below the OTA mirror pole} 940 300 0 0 0.15 0.15 {}
