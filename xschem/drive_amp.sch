@@ -1,0 +1,220 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {ipin.sym} -400 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=inp}
+C {ipin.sym} -400 -240 0 0 {name=p5 lab=inn}
+C {opin.sym} -400 -200 0 0 {name=p6 lab=out}
+T {BIAS} -440 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MB
+W=5
+L=0.5
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -370 2 0 {name=l1 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 -430 2 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 -400 2 0 {name=l4 sig_type=std_logic lab=vdd}
+T {bias diode, 20 uA at 1.3 uA/um so
+every pMOS mirror keeps a low
+Vdsat} 60 -360 0 0 0.15 0.15 {}
+T {INPUT PAIR} 400 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M5
+W=5
+L=0.5
+nf=1
+mult=42
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -370 2 0 {name=l5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 -430 2 0 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 -400 0 0 {name=l7 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 620 -400 2 0 {name=l8 sig_type=std_logic lab=vdd}
+T {tail, 14 x MB, 264 uA at tt} 660 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
+W=5
+L=0.35
+nf=1
+mult=40
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -170 2 0 {name=l9 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 420 -230 2 0 {name=l10 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 380 -200 0 0 {name=l11 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 420 -200 2 0 {name=l12 sig_type=std_logic lab=tail}
+T {lvt pair, 200 um near weak
+inversion: gm 1.7 mS for GBW and
+noise, and headroom at vcm + 0.25
+V} 460 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M2
+W=5
+L=0.35
+nf=1
+mult=40
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -170 2 0 {name=l13 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1020 -230 2 0 {name=l14 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 980 -200 0 0 {name=l15 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1020 -200 2 0 {name=l16 sig_type=std_logic lab=tail}
+T {matches M1} 1060 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3
+W=3
+L=2
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 2 0 {name=l17 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 420 30 2 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 420 0 2 0 {name=l20 sig_type=std_logic lab=vss}
+T {mirror load, L = 2 keeps its noise
+low, W/L puts d1 near x1 to null
+the systematic offset} 460 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M4
+W=3
+L=2
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -30 2 0 {name=l21 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1020 30 2 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 0 0 0 {name=l23 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1020 0 2 0 {name=l24 sig_type=std_logic lab=vss}
+T {matches M3} 1060 40 0 0 0.15 0.15 {}
+T {OUTPUT STAGE} 1600 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M7
+W=5
+L=0.5
+nf=1
+mult=144
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -370 2 0 {name=l25 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1820 -430 2 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 -400 0 0 {name=l27 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1820 -400 2 0 {name=l28 sig_type=std_logic lab=vdd}
+T {output source, 48 x MB = 0.94 mA,
+above the 0.5 mA that slewing and
+the feedback network need} 1860 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M6
+W=5
+L=0.15
+nf=1
+mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -30 2 0 {name=l29 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1820 30 2 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 0 0 0 {name=l31 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1820 0 2 0 {name=l32 sig_type=std_logic lab=vss}
+T {output gm near 14 mS keeps the
+output pole above the 160 MHz
+crossover with 8 pF} 1860 40 0 0 0.15 0.15 {}
+T {COMPENSATION} 2400 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 -200 0 0 {name=RZ
+W=1.41
+L=4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2600 -230 2 0 {name=l33 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2600 -170 2 0 {name=l34 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 2580 -200 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {about 1.2 kOhm, puts the Miller
+zero in the left half plane near
+the output pole} 2640 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -30 2 0 {name=l36 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 2600 30 2 0 {name=l37 sig_type=std_logic lab=out}
+T {0.76 pF, GBW 220 MHz at ss} 2640 40 0 0 0.15 0.15 {}
+T {WIRE LOADS} 3200 -500 0 0 0.3 0.3 {}
+C {capa.sym} 3400 -200 0 0 {name=cwire_out
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3400 -230 2 0 {name=l38 sig_type=std_logic lab=out}
+C {lab_pin.sym} 3400 -170 2 0 {name=l39 sig_type=std_logic lab=vss}
+T {output route to the load} 3430 -160 0 0 0.15 0.15 {}
+C {capa.sym} 3800 -200 0 0 {name=cwire_x1
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3800 -230 2 0 {name=l40 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 3800 -170 2 0 {name=l41 sig_type=std_logic lab=vss}
+T {first stage output} 3830 -160 0 0 0.15 0.15 {}
+C {capa.sym} 4200 -200 0 0 {name=cwire_tail
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4200 -230 2 0 {name=l42 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 4200 -170 2 0 {name=l43 sig_type=std_logic lab=vss}
+T {tail route} 4230 -160 0 0 0.15 0.15 {}
