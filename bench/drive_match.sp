@@ -47,9 +47,6 @@ xcmp vdd 0 0 tia_out vcm cmp comparator
 .control
 set noaskquit
 save v(drv) v(drv_n) v(sine) i(vsense)
-let worst_change = 0
-let worst_lag = 0
-
 foreach cap 3 6
   alterparam c0 = {$cap}p
 
@@ -79,12 +76,7 @@ foreach cap 3 6
   let lag_n_deg = -180/pi*ph(-v(drv_n)/v(sine))
   let lag_diff_deg = abs(lag_n_deg - lag_p_deg)
   let change = 100*(mag(v(drv_n))/mag(v(drv))/{$plot_low}.ratio_low - 1)
-  if abs(change) gt abs(worst_change)
-    let worst_change = change
-  end
-  if lag_diff_deg gt worst_lag
-    let worst_lag = lag_diff_deg
-  end
+  let change_magnitude = abs(change)
   let ratio_5mhz = {$plot_low}.ratio_low
   echo "code_{$cap}p0 = $&code"
   echo "lag_p_{$cap}p0_deg = $&lag_p_deg"
@@ -92,13 +84,11 @@ foreach cap 3 6
   echo "lag_diff_{$cap}p0_deg = $&lag_diff_deg"
   echo "gain_ratio_change_{$cap}p0_pct = $&change"
   echo "gain_ratio_5mhz_{$cap}p0 = $&ratio_5mhz"
+  echo "lag_diff_deg = $&lag_diff_deg"
+  echo "gain_ratio_change_pct = $&change_magnitude"
   foreach bit 0 1 2 3 4 5 6
     alterparam b{$bit} = 0
   end
 end
-
-let gain_ratio_change_pct = abs(worst_change)
-echo "lag_diff_deg = $&worst_lag"
-echo "gain_ratio_change_pct = $&gain_ratio_change_pct"
 .endc
 .end

@@ -8,14 +8,13 @@ input current noise at 9.88 MHz
 xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 det readout
 
 * SUPPLIES AND REFERENCES
-* vcm is decoupled at the pin as a host chip would do; its source
-* resistance stays noisy.
+* vcm comes from the host through 200 ohm with its decoupling, which stays
+* noisy, and vref is tied to it.
 vdd vdd 0 {vdd}
 vcm_source vcm_source 0 {vdd/2}
 rcm vcm_source vcm 200
-ccm vcm 0 1n
-vref_source vref_source 0 {vdd/2}
-rref vref_source vref 1k
+ccm vcm 0 10n
+rref vcm vref 1k
 vclock clk 0 0
 
 * SINE INPUT AT ITS QUIESCENT LEVEL
@@ -44,8 +43,8 @@ iin 0 sense dc 0 ac 1
 .control
 noise v(xdut.tia_out) iin lin 1 9.88meg 9.88meg
 setplot noise1
-let in_pa = inoise_spectrum[0] * 1e12
-let out_nv = onoise_spectrum[0] * 1e9
+let in_pa = inoise_spectrum * 1e12
+let out_nv = onoise_spectrum * 1e9
 print in_pa out_nv
 .endc
 .end

@@ -7,11 +7,13 @@ supply power while measuring at 9.88 MHz
 xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 det readout
 
 * SUPPLIES AND REFERENCES
+* vcm comes from the host through 200 ohm with its decoupling, and vref is
+* tied to it.
 vdd vdd 0 {vdd}
 vcm_source vcm_source 0 {vdd/2}
 rcm vcm_source vcm 200
-vref_source vref_source 0 {vdd/2}
-rref vref_source vref 1k
+ccm vcm 0 10n
+rref vcm vref 1k
 
 * SINE AND CLOCK
 vsine sine_source 0 dc {vdd/2} sin({vdd/2} 0.5 9.88meg)

@@ -46,7 +46,9 @@ proc readout::head {title} {
 }
 
 # Supplies, references, the sine and the resonator around the readout. With
-# rm of 0 the motional branch is left out. The branch is ordered Rm, Cm, Lm
+# rm of 0 the motional branch is left out. vcm comes from the host through
+# 200 ohm with its own decoupling, and vref is tied to it as in use, plus the
+# offset under test. The branch is ordered Rm, Cm, Lm
 # so that .ic on the node between Rm and Cm sets the Cm voltage alone.
 proc readout::fixture {c0 frequency args} {
     variable amplitude
@@ -59,7 +61,8 @@ proc readout::fixture {c0 frequency args} {
         "vsupply vdd 0 {vdd}" \
         "vcm_source vcm_source 0 {vdd/2}" \
         "rcm vcm_source vcm 200" \
-        "vref_source vref_source 0 {vdd/2 + $option(-offset)}" \
+        "ccm vcm 0 10n" \
+        "vref_offset vref_source vcm $option(-offset)" \
         "rref vref_source vref 1k" \
         "vsine sine_source 0 dc {vdd/2} ac 1 sin({vdd/2} $amplitude $frequency 0 0 $option(-phase))" \
         "rsine sine_source sine 50 noisy=0" \
@@ -177,7 +180,7 @@ proc readout::calibrate {name c0 delay offset} {
         ".meas tran t_done when v(done)=[expr {$supply / 2}] rise=1" \
         ".meas tran tia_max max v(xdut.tia_out) from=$start to=$stop" \
         ".meas tran tia_min min v(xdut.tia_out) from=$start to=$stop" \
-        [join [lmap signal {b0 b1 b2 b3 b4 b5 b6 sat} {string cat ".meas tran level_$signal find v($signal) at=$stop"}] \n]] \n]
+        [join [lmap signal {b0 b1 b2 b3 b4 b5 b6 sat} {string cat ".meas tran level_$signal find v($signal) at=[expr {$stop - 2e-9}]"}] \n]] \n]
     set found [simulate $name $text]
     set levels [measure::pick $found level_b0 level_b1 level_b2 level_b3 level_b4 level_b5 level_b6]
     lassign [measure::pick $found t_done level_sat tia_max tia_min] done sat_level tia_max tia_min
