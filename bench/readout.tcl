@@ -28,7 +28,7 @@ proc readout::setting {name} {
 proc readout::capacitance {name} {
     set text [setting $name]
     if {[catch {measure::spice_number $text} value] || $value <= 0.0 || $value > 20e-12} {
-        error "$name = $text is not a capacitance between 0 and 20 pF (for example 4.15p)"
+        error "[string map {SIGNOFF_ {}} $name] = $text is not a capacitance between 0 and 20 pF (for example 4.15p)"
     }
     return $value
 }
@@ -218,6 +218,15 @@ proc readout::residual {name c0 code} {
 }
 
 # REPORT
+# Runs a bench body; any error ends the bench with its message alone, so
+# that signoff and make show the cause rather than a Tcl trace.
+proc readout::main {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}
+
 proc readout::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }

@@ -1,18 +1,20 @@
 # Calibration with the offset bound at both signs, and the residual of each
 source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
-set c0 [readout::capacitance SIGNOFF_C0]
-set delay [readout::clock_delay $c0]
-readout::report clock_delay_ns [expr {$delay * 1e9}]
+readout::main {
+    set c0 [readout::capacitance SIGNOFF_C0]
+    set delay [readout::clock_delay $c0]
+    readout::report clock_delay_ns [expr {$delay * 1e9}]
 
-# The offset row's bound, 10 mV, is added at vref with each sign.
-foreach {sign offset} {plus 0.010 minus -0.010} {
-    set found [readout::calibrate calibration_$sign $c0 $delay $offset]
-    set residual [readout::residual residual_$sign $c0 [dict get $found code]]
-    readout::report code_$sign [dict get $found code]
-    readout::report sat_$sign [dict get $found sat]
-    readout::report cal_clocks [dict get $found clocks]
-    readout::report residual_${sign}_ff [expr {[dict get $residual capacitance] * 1e15}]
-    readout::report residual_ff [expr {abs([dict get $residual capacitance]) * 1e15}]
-    readout::report inphase_us [expr {abs([dict get $residual conductance]) * 1e6}]
+    # The offset row's bound, 10 mV, is added at vref with each sign.
+    foreach {sign offset} {plus 0.010 minus -0.010} {
+        set found [readout::calibrate calibration_$sign $c0 $delay $offset]
+        set residual [readout::residual residual_$sign $c0 [dict get $found code]]
+        readout::report code_$sign [dict get $found code]
+        readout::report sat_$sign [dict get $found sat]
+        readout::report cal_clocks [dict get $found clocks]
+        readout::report residual_${sign}_ff [expr {[dict get $residual capacitance] * 1e15}]
+        readout::report residual_ff [expr {abs([dict get $residual capacitance]) * 1e15}]
+        readout::report inphase_us [expr {abs([dict get $residual conductance]) * 1e6}]
+    }
 }

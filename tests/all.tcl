@@ -1,13 +1,18 @@
-package require tcltest
-namespace import ::tcltest::*
-
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1
-set totals {passed 0 failed 0}
-proc tcltest::cleanupTestsHook {} {
-    variable numTests
-    dict incr ::totals passed $numTests(Passed)
-    dict incr ::totals failed $numTests(Failed)
+# Each test file runs in its own interpreter; a file that ends without its
+# totals line counts as one failure.
+set folder [file dirname [file normalize [info script]]]
+set passed 0
+set failed 0
+foreach file [lsort [glob -directory $folder *.test]] {
+    catch {exec [info nameofexecutable] $file 2>@1} output
+    puts $output
+    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        incr passed $pass
+        incr failed [expr {$fail + $skip}]
+    } else {
+        puts "[file tail $file]: no totals line"
+        incr failed
+    }
 }
-runAllTests
-puts "[dict get $totals passed] passed, [dict get $totals failed] failed"
-exit [expr {[dict get $totals failed] > 0}]
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -16,7 +16,7 @@ test cal-unknown-corner {an unknown corner stops with the list of corners} -body
 
 test cal-garbled-c0 {a garbled C0 stops with a clear error} -body {
     lassign [make_cal C0=4.1.5p CORNER=tt] code output
-    string match "*C0 = 4.1.5p is not a capacitance*" $output
+    string match "*error: C0 = 4.1.5p is not a capacitance*" $output
 } -result 1
 
 # OUT OF RANGE
