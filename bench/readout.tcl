@@ -120,8 +120,10 @@ proc readout::simulate {name text} {
 
 # CLOCK PHASE
 # Delay of the comparator clock after the sine's rising zero crossing: the
-# peak of the TIA output's response to the array, from two AC points at
-# 5 MHz (codes 0 and 127) with the whole readout at this corner.
+# peak of the response to the array at the comparator's filtered input, from
+# two AC points at 5 MHz (codes 0 and 127) with the whole readout at this
+# corner. It holds the TIA's lag and the comparator's input filter; the clock
+# buffers' 0.1 to 0.2 ns are left in.
 proc readout::clock_delay {c0} {
     variable period
     set frequency [expr {1.0 / $period}]
@@ -130,13 +132,13 @@ proc readout::clock_delay {c0} {
         [fixture $c0 $frequency] [bits 0] "vclock clk 0 0" \
         ".control" \
         "ac lin 1 $frequency $frequency" \
-        "let low_re = real(v(xdut.tia_out))" \
-        "let low_im = imag(v(xdut.tia_out))" \
+        "let low_re = real(v(xdut.xcomparator.inp_f))" \
+        "let low_im = imag(v(xdut.xcomparator.inp_f))" \
         "print low_re low_im" \
         [join [lmap bit {0 1 2 3 4 5 6} {string cat "alter vb$bit dc=" $supply}] \n] \
         "ac lin 1 $frequency $frequency" \
-        "let high_re = real(v(xdut.tia_out))" \
-        "let high_im = imag(v(xdut.tia_out))" \
+        "let high_re = real(v(xdut.xcomparator.inp_f))" \
+        "let high_im = imag(v(xdut.xcomparator.inp_f))" \
         "print high_re high_im" \
         ".endc"] \n]
     lassign [measure::pick [simulate clock_phase $text] low_re low_im high_re high_im] low_re low_im high_re high_im
