@@ -32,12 +32,31 @@ C {lab_pin.sym} 20 -400 2 0 {name=l4 sig_type=std_logic lab=vdd}
 T {bias diode, 20 uA at 1.3 uA/um so
 every pMOS mirror keeps a low
 Vdsat} 60 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RF
+W=0.35
+L=41.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 -230 2 0 {name=l44 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 0 -170 2 0 {name=l45 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -20 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {42 kOhm, with CF and the M5 and
+M7 gates a pole near 0.7 MHz keeps
+the bias cell's noise off the tail
+and the output source} 40 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 2 0 {name=l47 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 0 30 2 0 {name=l48 sig_type=std_logic lab=vdd}
+T {1.8 pF to vdd, holds pbias against
+the output swing coupled through
+the Cgd of M7} 40 40 0 0 0.15 0.15 {}
 T {INPUT PAIR} 400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M5
 W=5
 L=0.5
 nf=1
-mult=42
+mult=108
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -49,14 +68,14 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 -370 2 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -430 2 0 {name=l6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 -400 0 0 {name=l7 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 580 -400 0 0 {name=l7 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 620 -400 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {tail, 14 x MB, 264 uA at tt} 660 -360 0 0 0.15 0.15 {}
+T {tail, 36 x MB, 720 uA at tt} 660 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
 W=5
 L=0.35
 nf=1
-mult=40
+mult=104
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -70,15 +89,15 @@ C {lab_pin.sym} 420 -170 2 0 {name=l9 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 -230 2 0 {name=l10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -200 2 0 {name=l12 sig_type=std_logic lab=tail}
-T {lvt pair, 200 um near weak
-inversion: gm 1.7 mS for GBW and
-noise, and headroom at vcm + 0.25
-V} 460 -160 0 0 0.15 0.15 {}
+T {lvt pair, 520 um near weak
+inversion: gm 4.4 mS sets the input
+noise, and the Vsg of the first cut
+keeps the range at vcm - 0.25 V} 460 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M2
 W=5
 L=0.35
 nf=1
-mult=40
+mult=104
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -94,10 +113,10 @@ C {lab_pin.sym} 980 -200 0 0 {name=l15 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1020 -200 2 0 {name=l16 sig_type=std_logic lab=tail}
 T {matches M1} 1060 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3
-W=3
-L=2
+W=6
+L=4
 nf=1
-mult=8
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -111,14 +130,15 @@ C {lab_pin.sym} 420 -30 2 0 {name=l17 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 30 2 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {mirror load, L = 2 keeps its noise
-low, W/L puts d1 near x1 to null
+T {mirror load, L = 4 avoids the 1.6x
+thermal noise the models give at
+L = 2, W/L puts d1 at x1 to null
 the systematic offset} 460 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M4
-W=3
-L=2
+W=6
+L=4
 nf=1
-mult=8
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -138,7 +158,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M7
 W=5
 L=0.5
 nf=1
-mult=144
+mult=168
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -150,16 +170,16 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1820 -370 2 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 -430 2 0 {name=l26 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 -400 0 0 {name=l27 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1780 -400 0 0 {name=l27 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1820 -400 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {output source, 48 x MB = 0.94 mA,
-above the 0.5 mA that slewing and
-the feedback network need} 1860 -360 0 0 0.15 0.15 {}
+T {output source, 56 x MB = 1.12 mA,
+twice the peak that the 1 kOhm
+network and the array draw at 0.53 V} 1860 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M6
 W=5
 L=0.15
 nf=1
-mult=24
+mult=28
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -173,26 +193,27 @@ C {lab_pin.sym} 1820 -30 2 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 30 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l31 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1820 0 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {output gm near 14 mS keeps the
-output pole above the 160 MHz
-crossover with 8 pF} 1860 40 0 0 0.15 0.15 {}
+T {scaled with M7 so that x1 stays at
+d1, gm near 16 mS at ss keeps the
+output pole above the crossover} 1860 40 0 0 0.15 0.15 {}
 T {COMPENSATION} 2400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -200 0 0 {name=RZ
 W=1.41
-L=4
+L=3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2600 -230 2 0 {name=l33 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2600 -170 2 0 {name=l34 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2580 -200 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {about 1.2 kOhm, puts the Miller
+T {about 0.97 kOhm, puts the Miller
 zero in the left half plane near
-the output pole} 2640 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+the loop crossing} 2640 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 2 0 {name=l36 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2600 30 2 0 {name=l37 sig_type=std_logic lab=out}
-T {0.76 pF, GBW 220 MHz at ss} 2640 40 0 0 0.15 0.15 {}
+T {1.94 pF, scaled with the pair gm
+for a GBW of 230 MHz at ss} 2640 40 0 0 0.15 0.15 {}
 T {WIRE LOADS} 3200 -500 0 0 0.3 0.3 {}
 C {capa.sym} 3400 -200 0 0 {name=cwire_out
 m=1
