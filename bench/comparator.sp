@@ -35,11 +35,11 @@ meas tran fall_s trig v(clk) val=$threshold rise=3 targ v(cmp) val=$threshold fa
 meas tran idle_a avg i(vcomp) from=100n to=500n
 let delay_rise_ns = rise_s*1e9
 let delay_fall_ns = fall_s*1e9
-let delay_ns = max(delay_rise_ns, delay_fall_ns)
 let icmp_ua = -idle_a*1e6
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
-echo "delay_ns = $&delay_ns"
+echo "delay_ns = $&delay_rise_ns"
+echo "delay_ns = $&delay_fall_ns"
 echo "icmp_ua = $&icmp_ua"
 
 * INPUT FILTER DELAY

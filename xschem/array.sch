@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {fixed part: 34.5 um square, 2.40 pF at typical with the edge term} 40 -120 0 0 0.2 0.2 {}
-T {bit k: 2^k units, drv_n switch 1.5 um (n) and 3 um (p) a unit, vcm switch a quarter of that} 300 -120 0 0 0.2 0.2 {}
+T {bit k: 2^k units, drv_n switch 3 um (n) and 6 um (p) a unit, vcm switch an eighth of that} 300 -120 0 0 0.2 0.2 {}
 T {wire loads until drawn: top plate bus and drv_n bus, about 150 um each} 40 260 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=vss}
@@ -28,49 +28,49 @@ C {lab_pin.sym} 100 350 0 0 {name=l4 lab=vss}
 C {capa.sym} 200 320 0 0 {name=cwire_drvn value=40f m=1}
 C {lab_pin.sym} 200 290 0 0 {name=l5 lab=drv_n}
 C {lab_pin.sym} 200 350 0 0 {name=l6 lab=vss}
-C {array_bit.sym} 400 0 0 0 {name=xb0 weight=1 wn=1.5 wp=3 wvn=0.42 wvp=0.84}
+C {array_bit.sym} 400 0 0 0 {name=xb0 weight=1 wn=3 wp=6 wvn=0.42 wvp=0.84}
 C {lab_pin.sym} 320 -40 0 0 {name=lb0_vdd lab=vdd}
 C {lab_pin.sym} 320 -20 0 0 {name=lb0_vss lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=lb0_vcm lab=vcm}
 C {lab_pin.sym} 320 20 0 0 {name=lb0_drv_n lab=drv_n}
 C {lab_pin.sym} 320 40 0 0 {name=lb0_b0 lab=b0}
 C {lab_pin.sym} 480 0 0 1 {name=lb0_top lab=top}
-C {array_bit.sym} 400 150 0 0 {name=xb1 weight=2 wn=3 wp=6 wvn=0.75 wvp=1.5}
+C {array_bit.sym} 400 150 0 0 {name=xb1 weight=2 wn=6 wp=12 wvn=0.75 wvp=1.5}
 C {lab_pin.sym} 320 110 0 0 {name=lb1_vdd lab=vdd}
 C {lab_pin.sym} 320 130 0 0 {name=lb1_vss lab=vss}
 C {lab_pin.sym} 320 150 0 0 {name=lb1_vcm lab=vcm}
 C {lab_pin.sym} 320 170 0 0 {name=lb1_drv_n lab=drv_n}
 C {lab_pin.sym} 320 190 0 0 {name=lb1_b1 lab=b1}
 C {lab_pin.sym} 480 150 0 1 {name=lb1_top lab=top}
-C {array_bit.sym} 400 300 0 0 {name=xb2 weight=4 wn=6 wp=12 wvn=1.5 wvp=3}
+C {array_bit.sym} 400 300 0 0 {name=xb2 weight=4 wn=12 wp=24 wvn=1.5 wvp=3}
 C {lab_pin.sym} 320 260 0 0 {name=lb2_vdd lab=vdd}
 C {lab_pin.sym} 320 280 0 0 {name=lb2_vss lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=lb2_vcm lab=vcm}
 C {lab_pin.sym} 320 320 0 0 {name=lb2_drv_n lab=drv_n}
 C {lab_pin.sym} 320 340 0 0 {name=lb2_b2 lab=b2}
 C {lab_pin.sym} 480 300 0 1 {name=lb2_top lab=top}
-C {array_bit.sym} 400 450 0 0 {name=xb3 weight=8 wn=12 wp=24 wvn=3 wvp=6}
+C {array_bit.sym} 400 450 0 0 {name=xb3 weight=8 wn=24 wp=48 wvn=3 wvp=6}
 C {lab_pin.sym} 320 410 0 0 {name=lb3_vdd lab=vdd}
 C {lab_pin.sym} 320 430 0 0 {name=lb3_vss lab=vss}
 C {lab_pin.sym} 320 450 0 0 {name=lb3_vcm lab=vcm}
 C {lab_pin.sym} 320 470 0 0 {name=lb3_drv_n lab=drv_n}
 C {lab_pin.sym} 320 490 0 0 {name=lb3_b3 lab=b3}
 C {lab_pin.sym} 480 450 0 1 {name=lb3_top lab=top}
-C {array_bit.sym} 400 600 0 0 {name=xb4 weight=16 wn=24 wp=48 wvn=6 wvp=12}
+C {array_bit.sym} 400 600 0 0 {name=xb4 weight=16 wn=48 wp=96 wvn=6 wvp=12}
 C {lab_pin.sym} 320 560 0 0 {name=lb4_vdd lab=vdd}
 C {lab_pin.sym} 320 580 0 0 {name=lb4_vss lab=vss}
 C {lab_pin.sym} 320 600 0 0 {name=lb4_vcm lab=vcm}
 C {lab_pin.sym} 320 620 0 0 {name=lb4_drv_n lab=drv_n}
 C {lab_pin.sym} 320 640 0 0 {name=lb4_b4 lab=b4}
 C {lab_pin.sym} 480 600 0 1 {name=lb4_top lab=top}
-C {array_bit.sym} 400 750 0 0 {name=xb5 weight=32 wn=48 wp=96 wvn=12 wvp=24}
+C {array_bit.sym} 400 750 0 0 {name=xb5 weight=32 wn=96 wp=192 wvn=12 wvp=24}
 C {lab_pin.sym} 320 710 0 0 {name=lb5_vdd lab=vdd}
 C {lab_pin.sym} 320 730 0 0 {name=lb5_vss lab=vss}
 C {lab_pin.sym} 320 750 0 0 {name=lb5_vcm lab=vcm}
 C {lab_pin.sym} 320 770 0 0 {name=lb5_drv_n lab=drv_n}
 C {lab_pin.sym} 320 790 0 0 {name=lb5_b5 lab=b5}
 C {lab_pin.sym} 480 750 0 1 {name=lb5_top lab=top}
-C {array_bit.sym} 400 900 0 0 {name=xb6 weight=64 wn=96 wp=192 wvn=24 wvp=48}
+C {array_bit.sym} 400 900 0 0 {name=xb6 weight=64 wn=192 wp=384 wvn=24 wvp=48}
 C {lab_pin.sym} 320 860 0 0 {name=lb6_vdd lab=vdd}
 C {lab_pin.sym} 320 880 0 0 {name=lb6_vss lab=vss}
 C {lab_pin.sym} 320 900 0 0 {name=lb6_vcm lab=vcm}

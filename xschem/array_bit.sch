@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {weight units of 4.03 um square: 35 fF each at typical} 60 -80 0 0 0.2 0.2 {}
-T {gate drivers: small inverters, the bits settle for two clocks before a decision} 260 -80 0 0 0.2 0.2 {}
-T {drv_n switch: wn and wp scale with weight for an MSB RonC near 0.2 ns at ss_cold} 660 -80 0 0 0.2 0.2 {}
-T {vcm switch: a quarter width, it only carries the virtual-ground swing} 860 -80 0 0 0.2 0.2 {}
+T {gate drivers: the second inverter drives up to 2.5 pF of MSB gates, the bits settle for two clocks} 260 -80 0 0 0.2 0.2 {}
+T {drv_n switch: wn and wp scale with weight for an MSB RonC near 0.1 ns at ss_cold} 660 -80 0 0 0.2 0.2 {}
+T {vcm switch: an eighth of the width, it only carries the virtual-ground swing} 860 -80 0 0 0.2 0.2 {}
 C {iopin.sym} 40 300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 40 330 0 0 {name=p2 lab=vss}
 C {iopin.sym} 40 360 0 0 {name=p3 lab=vcm}
@@ -27,12 +27,12 @@ C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=b}
 C {lab_pin.sym} 320 30 0 1 {name=l9 lab=bn}
 C {lab_pin.sym} 320 0 0 1 {name=l10 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 520 70 0 1 {name=l11 lab=bp}
 C {lab_pin.sym} 480 100 0 0 {name=l12 lab=bn}
 C {lab_pin.sym} 520 130 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 520 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l16 lab=bn}
 C {lab_pin.sym} 520 30 0 1 {name=l17 lab=bp}

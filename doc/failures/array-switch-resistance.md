@@ -5,3 +5,5 @@ The first array sized the drv_n transmission gate of the MSB at 24 um (lvt nMOS)
 Cause: at 1.62 V the gates see only about 0.3 V of overdrive at mid-rail, and the lvt pMOS cannot be shorter than 0.35 um.
 
 Fix: the drv_n gates were made four times wider (1.5 um nMOS and 3 um pMOS per unit capacitor). The MSB RonC is now 0.064 ns at tt, 0.16 ns at ss and 0.21 ns at ss_cold, just above the aim at the coldest corner.
+
+The first whole-readout runs then showed inphase_us of 5.66 uS at ss_cold with C0 of 6.0 pF, above the 5 uS row. At 0.21 ns the switches alone lag 0.75 degree at 9.88 MHz, which is the whole allowance that the drive paths were given. The drv_n gates were doubled again (3 um nMOS and 6 um pMOS per unit, the vcm gates left as they were) and the second gate-driver inverter doubled with them. The MSB RonC is now 0.037 ns at tt and 0.116 ns at ss_cold.
