@@ -137,3 +137,63 @@ corner where a run could show it.
      - Row sensitivity. A one-off run at tt with code 42 gave, from rest,
        0.74 mV/kOhm over 1 to 3 us and 2.50 over 12 to 14 us; with the
        steady start 2.51 over 1 to 3 us and 2.51 over 12 to 14 us.
+
+Review of the changed plan
+--------------------------
+
+The first schematics changed the plan: the peak detector's ports, the steady
+start of measurements, the clock delay taken from an AC run of the whole
+readout, the in-phase and array step rows, the array switches, the bias
+spread, the logic's three clocks a bit and the noise bench's vcm. A review of
+those changes alone, by hand and with small ngspice runs of its own, found
+the cases below. It found no fault in the steady start, the clock delay, the
+in-phase formula, the logic's clock count or the noise bench's vcm, and it
+did not check the bias spread's effect on the blocks at ss_cold or anything
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - The peak detector's gain, (det - vcm) over one amplitude, read 0.82,
+       while an ideal tracking loop with the same Rz, Ch and Rb has a slope of
+       0.75 between the amplitudes at 41 and 37 kOhm. The offset in the
+       figure does nothing for the sensitivity.
+     - medium
+     - The gain bench now drives two detectors at 122 and 135 mV and prints
+       the slope and the offset apart; Rz was halved.
+     - Bench peakdet_gain (slope 0.77 at tt); row sensitivity.
+   * - CR2
+     - The tracking loop's margin was measured with the pMOS at its 0.25 uA
+       bleed current. At its 1.6 uA charging current the pMOS gm is six times
+       higher, and the margin was estimated at about 22 degrees.
+     - medium
+     - The bench measures both currents. A run showed 5 to 8 degrees at
+       1.6 uA, so Rz was halved to 10 kOhm and 0.2 pF was added on the OTA
+       output (failure note "Peak detector loop unstable at its charging
+       current").
+     - Row peakdet_pm, both points at every corner (82 to 86 degrees at
+       tt).
+   * - CR3
+     - An MSB RonC of 0.21 ns at ss_cold lags 0.75 degree at 9.88 MHz, the
+       whole allowance that the drive paths had, so the switches alone put
+       2.6 uS in phase at 6.0 pF.
+     - medium
+     - The drv_n switches were widened twice, to an MSB RonC of 0.116 ns at
+       ss_cold; the in-phase row judges the sum of switch and driver lags.
+     - Project row inphase (4.84 uS at ss_cold and 6.0 pF before the last
+       full run); bench array_steps prints ronc_msb_ns.
+   * - CR4
+     - The array step row allows a step 10 fF above the mean, which widens
+       the quantisation term to +42 fF and the worst-case residual budget to
+       118 fF.
+     - low
+     - The 10 fF stays in the row, as the coupling budget needs, and the
+       budget carries it explicitly (32 fF margin).
+     - Project row array_step; the budget in the README.
