@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 C0 ?= 4.15p
 CORNER ?= tt
 
-.PHONY: all netlist rtl cal test clean
+.PHONY: all netlist rtl cal plots test clean
 
 all: netlist rtl
 
@@ -27,6 +27,11 @@ cal:
 		echo "make cal: unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; fi
 	@$(MAKE) --no-print-directory all
 	signoff sim signoff/readout.toml cal --corner $(CORNER) --at c0=$(C0) --out build/cal/$(CORNER)
+
+# PLOTS
+# The calibration plot reruns the deck that make cal leaves, with gnuplot.
+plots: cal
+	doc/plots/calibration.sh $(CORNER)
 
 # PROJECT TESTS
 test: all

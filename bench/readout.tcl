@@ -88,8 +88,8 @@ proc readout::bits {code} {
 }
 
 # RUNS
-# One ngspice run in the bench folder. Any error line, a non-zero exit or a
-# missing value stops the bench.
+# One ngspice run in the bench folder, with its CPU time kept in seconds().
+# Any error line, a non-zero exit or a missing value stops the bench.
 proc readout::simulate {name text} {
     set folder [setting SIGNOFF_DIR]
     set deck [file join $folder $name.sp]
@@ -97,10 +97,10 @@ proc readout::simulate {name text} {
     puts $handle "$text\n.end"
     close $handle
     set log [file join $folder $name.log]
-    set started [clock milliseconds]
+    set times [file join $folder $name.cpu]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set failed [catch {exec bash -c {TIMEFORMAT='%3U %3S'; { time ngspice -b "$1" > "$2" 2>&1; } 2> "$3"} bash $deck $log $times} message]
     cd $here
     if {$failed} {
         error "ngspice failed on $name ($message); see $log"
@@ -114,7 +114,10 @@ proc readout::simulate {name text} {
         }
     }
     variable seconds
-    set seconds($name) [expr {([clock milliseconds] - $started) / 1000.0}]
+    set handle [open $times]
+    lassign [read $handle] user system
+    close $handle
+    set seconds($name) [expr {$user + $system}]
     return [measure::values $output]
 }
 

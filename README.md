@@ -23,7 +23,51 @@ main figure.
                                    rst_n -->[sar_cal]--> b0..b6 --> array, done, sat
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is the worst over its corners and conditions from one
+`signoff run signoff/readout.toml` in .ci/run on 2026-12-20, simulated on
+the schematics (no block is drawn yet, so nothing is extracted). The
+residual rows call for the extracted array and are judged on the schematic
+array until it is drawn.
+
+| Figure | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| Residual C0 after calibration, typical (cal_tt) | at most 150 fF | 9.6 fF | tt, 4.15 pF | schematic |
+| Residual C0, offset bound at both signs (residual) | at most 150 fF | 95.2 fF | ss_cold, 4.15 pF | schematic |
+| Residual C0, stretch (residual_stretch) | at most 60 fF | 95.2 fF, 7 of 24 over | ss_cold, 4.15 pF | schematic |
+| Clocks from reset release to done (cal_clocks) | at most 64 | 23 | every corner | schematic |
+| TIA and comparator offset, 3 sigma of 30 (offset) | within 10 mV | 5.4 mV | tt | schematic |
+| Sensitivity, 37 to 41 kOhm (sensitivity) | at least 1.8 mV/kOhm | 2.41 mV/kOhm | ss_cold | schematic |
+| TIA transimpedance at 9.88 MHz (tia_zt) | at least 7.5 kOhm | 11.5 kOhm | ss | schematic |
+| TIA phase margin (tia_pm) | at least 55 deg | 78.6 deg | ff | schematic |
+| Input current noise (noise) | at most 8 pA/rtHz | 6.79 pA/rtHz | ss | schematic |
+| Input current noise, stretch (noise_stretch) | at most 4 pA/rtHz | 6.79 pA/rtHz | ss | schematic |
+| drive_p phase margin (drive_p_pm) | at least 55 deg | 85.2 deg | ss_cold | schematic |
+| drive_n phase margin (drive_n_pm) | at least 55 deg | 84.2 deg | ff | schematic |
+| Peak detector phase margin (peakdet_pm) | at least 45 deg | 81.8 deg | ff | schematic |
+| Bias current after the supply ramp (startup_current) | at least 5 uA | 13.8 uA | ss_cold | schematic |
+| Bias start-up time (startup_time) | at most 10 us | 0.73 us | ss_cold | schematic |
+| Power while measuring (power) | at most 18 mW | 11.5 mW | tt | schematic |
+| Logic bench failures (logic_bench) | 0 | 0 | Icarus | RTL |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL |
+| In-phase conductance (inphase, project row) | at most 5 uS | 4.84 uS | ss_cold, 6.0 pF | schematic |
+| Drive lag difference (drive_lag_match, project row) | at most 0.75 deg | 0.35 deg | ss | schematic |
+| Drive gain change 5 to 9.88 MHz (drive_gain_match, project row) | at most 0.2% | 0.046% | ff | schematic |
+| Smallest array step (array_monotonic, project row) | at least 1 fF | 29.7 fF | ff | schematic |
+| Array step beyond the mean (array_step, project row) | at most 10 fF | 0.001 fF | ss | schematic |
+| Model agreement, fr and Q (model_agreement, sweep_fr, sweep_q) | 5%, 9.830 to 9.928 MHz, 34.3 to 63.7 | not built | | pending |
+| Flow routing and slack (flow_route and four slacks) | 0, and no negative slack | not built | | pending |
+
+The two stretch rows are printed and gate nothing. The rows that are not
+built stand in signoff/pending with their reasons, with the parts that are
+not built yet (the model, the logic's flow, the array layout and their
+planted faults).
+
+![Calibration at tt](doc/plots/calibration.png)
+
+The plot shows one calibration at tt with C0 of 4.15 pF (`make plots`): the
+TIA output at 5 MHz and the array code, which settles at 45 after 23 clocks.
 
 `signoff` is a tool this project needs: it is installed on the design
 machines and in CI, and it judges every row above. Only a run whose last line
@@ -35,7 +79,12 @@ signoff/pending, a run ends in SIGNOFF OPEN.
 ```
 make cal C0=4.15p CORNER=tt    # one calibration on transistors, logic under d_cosim
 make test                      # the project's own tests
+make plots                     # the calibration plot, from the deck that make cal leaves
 ```
+
+The flow needs the SKY130 PDK at PDK_ROOT, xschem, ngspice with its d_cosim
+code model and Icarus's ivlng library, Icarus Verilog, Tcl 8.6, make and
+signoff. make plots also needs gnuplot.
 
 `make cal` takes C0 in farads with SPICE suffixes (default 4.15p) and one
 of the corners tt, ss, ss_cold and ff (default tt). It netlists the
@@ -100,38 +149,42 @@ the hold capacitor. A 3 us run then needs no ring-up.
 
 ## Budgets
 
-The plan's budgets stand with the changes below; each number here names the
-schematic run that gave it.
+The plan's budgets stand with the changes below. Figures named as the CI run
+come from the run of the results table; the others name their bench, run
+with `signoff sim` at the corner given, on the schematics.
 
-- Array range. The array step bench (signoff sim, schematic) gives 2.40 to
-  6.84 pF at tt, 2.69 to 7.87 pF at ss and 2.13 to 5.90 pF at ff, in steps of
-  34.9, 40.8 and 29.7 fF. drive_n's gain over drive_p's is 1.041 to 1.046 at
-  5 MHz (drive_match), not 1.05, because drive_p's gain moves with its input
-  common mode, so the top of the range at ff is about 6.14 pF against the
-  6.01 pF that a C0 of 6.0 pF needs.
+- Array range. The array step bench gives 2.40 to 6.84 pF at tt, 2.69 to
+  7.87 pF at ss and 2.13 to 5.90 pF at ff, in steps of 34.9, 40.8 and
+  29.7 fF (CI run). drive_n's gain over drive_p's is 1.041 to 1.046 at 5 MHz
+  (drive_match, first drivers), not 1.05, because drive_p's gain moves with
+  its input common mode, so the top of the range at ff is about 6.14 pF
+  against the 6.01 pF that a C0 of 6.0 pF needs. At ff and 6.0 pF the search
+  ended at code 124 with sat clear (CI run).
 - Residual. The 10 fF coupling term of the plan is carried as an allowed
   step size (row array_step), which widens the quantisation term to -11 to
-  +42 fF and the worst-case sum to 118 fF, leaving 32 fF against the
-  150 fF limit. The comparator and TIA offset row measured 5.4 mV at 3 sigma
-  (offset bench, 30 samples at tt), and 10 mV at vref moves the residual by
-  about 55 fF at tt (residual bench, 6.0 pF).
+  +42 fF and the worst-case sum to 118 fF, leaving 32 fF against the 150 fF
+  limit. The offset row measured 5.4 mV at 3 sigma (CI run), and the 10 mV
+  bound at vref moves the code by two or three steps between its two signs
+  (CI run).
 - In-phase residual. The array's switches lag as well as drive_n, so the
-  switches were widened until their MSB RonC was 0.037 ns at tt and 0.116 ns
-  at ss_cold (array step bench). The drive paths differ by at most 0.35
-  degree (drive_match). The worst inphase_us seen is 4.84 uS at ss_cold with
-  C0 of 6.0 pF (residual bench), against the 5 uS row.
+  switches were widened until their MSB RonC was 0.037 ns at tt and
+  0.116 ns at ss_cold (array step bench). The drive paths differ by at most
+  0.35 degree, and the worst inphase_us is 4.84 uS at ss_cold with C0 of
+  6.0 pF (CI run), against the 5 uS row.
 - Peak detector. Its slope from TIA amplitude to det is 0.77 at tt
-  (peakdet_gain), under the plan's 0.8, because Rz was halved to keep the
-  loop stable at the peak charging current. The sensitivity still reads
-  2.5 mV/kOhm at tt (sense bench).
-- Noise. The drivers use 1 kOhm networks, so the input noise is 5.5 pA/rtHz
-  at tt and 6.8 at ss (noise bench); the TIA is now its largest part.
-- Power. The readout takes about 11.5 mW at tt (power bench) against the
-  18 mW limit.
-- CPU time. One calibration transient (8.3 us, whole readout on transistors,
-  logic under d_cosim) takes 79 s of one core at tt (cal bench,
-  calibration_cpu_s). Each residual run holds two of them and each sense run
-  one and two 3 us measurements.
+  (peakdet_gain at tt), under the plan's 0.8, because Rz was halved to keep
+  the loop stable at the peak charging current. The sensitivity reads 2.75
+  mV/kOhm at tt and 2.41 at ss_cold (CI run).
+- Noise. The drivers use 1 kOhm networks, so the input noise is 5.46
+  pA/rtHz at tt and 6.79 at ss (CI run). The TIA's mirror is now its
+  largest part.
+- Power. The readout takes 11.5 mW at tt (CI run) against the 18 mW limit.
+  The drivers take about 3.7 mW each and the TIA 3.6 mW.
+- CPU time. One calibration transient (8.3 us of the whole readout on
+  transistors with the logic under d_cosim) took 62.5 s of one core at tt
+  (cal bench at tt, calibration_cpu_s, on an otherwise idle machine). Each
+  residual run holds two of them and each sense run one, with two 3 us
+  measurements. The whole of .ci/run took about 14 minutes on 8 cores.
 
 ## Files
 
