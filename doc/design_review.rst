@@ -186,9 +186,12 @@ extracted.
        2.6 uS in phase at 6.0 pF.
      - medium
      - The drv_n switches were widened twice, to an MSB RonC of 0.116 ns at
-       ss_cold; the in-phase row judges the sum of switch and driver lags.
-     - Project row inphase (4.84 uS at ss_cold and 6.0 pF before the last
-       full run); bench array_steps prints ronc_msb_ns.
+       ss_cold, which left 4.84 uS at ss_cold and 6.0 pF. A 0.14 pF
+       capacitor across drive_n's R1 then leads drv_n by about 0.5 degree,
+       which offsets the switch lag in proportion to the selected array; the
+       same case reads 1.14 uS.
+     - Project row inphase at every corner and C0; bench array_steps prints
+       ronc_msb_ns; project row drive_lag_match.
    * - CR4
      - The array step row allows a step 10 fF above the mean, which widens
        the quantisation term to +42 fF and the worst-case residual budget to
