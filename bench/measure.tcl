@@ -53,8 +53,19 @@ proc measure::spice_number {text} {
 
 # CALIBRATION
 
-# The code held on the bit lines b0..b6 (levels in volts, LSB first). A level
-# between 20% and 80% of the supply is undecided and stops the bench.
+# One logic level. A level between 20% and 80% of the supply is undecided and
+# stops the bench.
+proc measure::bit {level supply} {
+    if {$level > 0.8 * $supply} {
+        return 1
+    }
+    if {$level < 0.2 * $supply} {
+        return 0
+    }
+    error "bit level $level V is neither low nor high at a $supply V supply"
+}
+
+# The code held on the bit lines b0..b6 (levels in volts, LSB first).
 proc measure::code {levels supply} {
     if {[llength $levels] != 7} {
         error "expected 7 bit levels, got [llength $levels]"
@@ -62,11 +73,7 @@ proc measure::code {levels supply} {
     set code 0
     set weight 1
     foreach level $levels {
-        if {$level > 0.8 * $supply} {
-            incr code $weight
-        } elseif {$level >= 0.2 * $supply} {
-            error "bit level $level V is neither low nor high at a $supply V supply"
-        }
+        incr code [expr {[bit $level $supply] * $weight}]
         set weight [expr {$weight * 2}]
     }
     return $code

@@ -45,17 +45,17 @@ proc readout::head {title} {
     return [join $lines \n]
 }
 
-# Supplies, references, the sine and the resonator around the readout. With
-# rm of 0 the motional branch is left out. vcm comes from the host through
-# 200 ohm with its own decoupling, and vref is tied to it as in use, plus the
-# offset under test. The branch is ordered Rm, Cm, Lm
-# so that .ic on the node between Rm and Cm sets the Cm voltage alone.
+# Supplies, references, the sine and the resonator around the readout. vcm
+# comes from the host through 200 ohm with its own decoupling, and vref is
+# tied to it as in use, plus the offset under test. With -rm 0 the motional
+# branch is left out. The branch is ordered Rm, Cm, Lm so that .ic on the
+# node between Rm and Cm sets the Cm voltage alone.
 proc readout::fixture {c0 frequency args} {
     variable amplitude
     variable rm
     variable lm
     variable cm
-    array set option {-offset 0 -phase 0 -rm 39e3}
+    array set option [list -offset 0 -phase 0 -rm $rm]
     array set option $args
     set lines [list \
         "vsupply vdd 0 {vdd}" \
@@ -192,7 +192,7 @@ proc readout::calibrate {name c0 delay offset} {
     # the clock rises at the inverter output just after the source's falling edge
     return [dict create \
         code [measure::code $levels $supply] \
-        sat [measure::code [list $sat_level 0 0 0 0 0 0] $supply] \
+        sat [measure::bit $sat_level $supply] \
         clocks [measure::clocks $start $done $delay $period] \
         tia_max $tia_max tia_min $tia_min]
 }

@@ -98,6 +98,14 @@ test code-undecided {a mid-rail bit is an error} -body {
     measure::code {1.79 0.9 1.8 0.0 0.0 0.02 1.78} 1.8
 } -returnCodes error -match glob -result {*neither low nor high*}
 
+test bit-levels {one level each side of mid-rail} -body {
+    list [measure::bit 1.75 1.8] [measure::bit 0.05 1.8]
+} -result {1 0}
+
+test bit-undecided {a level at mid-rail is an error} -body {
+    measure::bit 0.9 1.8
+} -returnCodes error -match glob -result {*neither low nor high*}
+
 test code-count {six levels are an error} -body {
     measure::code {1.8 0 0 0 0 0} 1.8
 } -returnCodes error -match glob -result {*expected 7*}
