@@ -188,8 +188,8 @@ extracted.
      - The drv_n switches were widened twice, to an MSB RonC of 0.116 ns at
        ss_cold, which left 4.84 uS at ss_cold and 6.0 pF. A 0.14 pF
        capacitor across drive_n's R1 then leads drv_n by about 0.5 degree,
-       which offsets the switch lag in proportion to the selected array; the
-       same case reads 1.14 uS.
+       which offsets the switch lag in proportion to the selected array. The
+       worst case in the CI run is 1.14 uS, at the same corner and C0.
      - Project row inphase at every corner and C0; bench array_steps prints
        ronc_msb_ns; project row drive_lag_match.
    * - CR4

@@ -33,27 +33,27 @@ array until it is drawn.
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Residual C0 after calibration, typical (cal_tt) | at most 150 fF | 9.6 fF | tt, 4.15 pF | schematic |
-| Residual C0, offset bound at both signs (residual) | at most 150 fF | 95.2 fF | ss_cold, 4.15 pF | schematic |
-| Residual C0, stretch (residual_stretch) | at most 60 fF | 95.2 fF, 7 of 24 over | ss_cold, 4.15 pF | schematic |
+| Residual C0 after calibration, typical (cal_tt) | at most 150 fF | 8.8 fF | tt, 4.15 pF | schematic |
+| Residual C0, offset bound at both signs (residual) | at most 150 fF | 94.0 fF | ss_cold, 4.15 pF | schematic |
+| Residual C0, stretch (residual_stretch) | at most 60 fF | 94.0 fF, 6 of 24 over | ss_cold, 4.15 pF | schematic |
 | Clocks from reset release to done (cal_clocks) | at most 64 | 23 | every corner | schematic |
 | TIA and comparator offset, 3 sigma of 30 (offset) | within 10 mV | 5.4 mV | tt | schematic |
-| Sensitivity, 37 to 41 kOhm (sensitivity) | at least 1.8 mV/kOhm | 2.41 mV/kOhm | ss_cold | schematic |
+| Sensitivity, 37 to 41 kOhm (sensitivity) | at least 1.8 mV/kOhm | 2.46 mV/kOhm | ss_cold | schematic |
 | TIA transimpedance at 9.88 MHz (tia_zt) | at least 7.5 kOhm | 11.5 kOhm | ss | schematic |
 | TIA phase margin (tia_pm) | at least 55 deg | 78.6 deg | ff | schematic |
 | Input current noise (noise) | at most 8 pA/rtHz | 6.79 pA/rtHz | ss | schematic |
 | Input current noise, stretch (noise_stretch) | at most 4 pA/rtHz | 6.79 pA/rtHz | ss | schematic |
 | drive_p phase margin (drive_p_pm) | at least 55 deg | 85.2 deg | ss_cold | schematic |
-| drive_n phase margin (drive_n_pm) | at least 55 deg | 84.2 deg | ff | schematic |
+| drive_n phase margin (drive_n_pm) | at least 55 deg | 81.6 deg | ff | schematic |
 | Peak detector phase margin (peakdet_pm) | at least 45 deg | 81.8 deg | ff | schematic |
 | Bias current after the supply ramp (startup_current) | at least 5 uA | 13.8 uA | ss_cold | schematic |
 | Bias start-up time (startup_time) | at most 10 us | 0.73 us | ss_cold | schematic |
 | Power while measuring (power) | at most 18 mW | 11.5 mW | tt | schematic |
 | Logic bench failures (logic_bench) | 0 | 0 | Icarus | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL |
-| In-phase conductance (inphase, project row) | at most 5 uS | 4.84 uS | ss_cold, 6.0 pF | schematic |
-| Drive lag difference (drive_lag_match, project row) | at most 0.75 deg | 0.35 deg | ss | schematic |
-| Drive gain change 5 to 9.88 MHz (drive_gain_match, project row) | at most 0.2% | 0.046% | ff | schematic |
+| In-phase conductance (inphase, project row) | at most 5 uS | 1.14 uS | ss_cold, 6.0 pF | schematic |
+| Drive lag difference (drive_lag_match, project row) | at most 0.75 deg | 0.37 deg | ss_cold | schematic |
+| Drive gain change 5 to 9.88 MHz (drive_gain_match, project row) | at most 0.2% | 0.066% | tt | schematic |
 | Smallest array step (array_monotonic, project row) | at least 1 fF | 29.7 fF | ff | schematic |
 | Array step beyond the mean (array_step, project row) | at most 10 fF | 0.001 fF | ss | schematic |
 | Model agreement, fr and Q (model_agreement, sweep_fr, sweep_q) | 5%, 9.830 to 9.928 MHz, 34.3 to 63.7 | not built | | pending |
@@ -155,9 +155,9 @@ with `signoff sim` at the corner given, on the schematics.
 
 - Array range. The array step bench gives 2.40 to 6.84 pF at tt, 2.69 to
   7.87 pF at ss and 2.13 to 5.90 pF at ff, in steps of 34.9, 40.8 and
-  29.7 fF (CI run). drive_n's gain over drive_p's is 1.041 to 1.046 at 5 MHz
-  (drive_match, first drivers), not 1.05, because drive_p's gain moves with
-  its input common mode, so the top of the range at ff is about 6.14 pF
+  29.7 fF (CI run). drive_n's gain over drive_p's is 1.040 (ff) to 1.046
+  (ss_cold) at 5 MHz (CI run, drive_match), not 1.05, because drive_p's gain
+  moves with its input common mode, so the top of the range at ff is about 6.14 pF
   against the 6.01 pF that a C0 of 6.0 pF needs. At ff and 6.0 pF the search
   ended at code 124 with sat clear (CI run).
 - Residual. The 10 fF coupling term of the plan is carried as an allowed
@@ -168,23 +168,29 @@ with `signoff sim` at the corner given, on the schematics.
   (CI run).
 - In-phase residual. The array's switches lag as well as drive_n, so the
   switches were widened until their MSB RonC was 0.037 ns at tt and
-  0.116 ns at ss_cold (array step bench). The drive paths differ by at most
-  0.35 degree, and the worst inphase_us is 4.84 uS at ss_cold with C0 of
-  6.0 pF (CI run), against the 5 uS row.
+  0.116 ns at ss_cold (array step bench), which still left 4.84 uS at
+  ss_cold with C0 of 6.0 pF (residual bench at ss_cold). A 0.14 pF capacitor
+  across drive_n's R1 now leads drv_n by about 0.5 degree at 9.88 MHz, which
+  offsets the switch lag in proportion to the selected array. drv_n then
+  leads drv by at most 0.37 degree, and the worst inphase_us is 1.14 uS at
+  ss_cold with C0 of 6.0 pF (CI run), against the 5 uS row.
 - Peak detector. Its slope from TIA amplitude to det is 0.77 at tt
   (peakdet_gain at tt), under the plan's 0.8, because Rz was halved to keep
-  the loop stable at the peak charging current. The sensitivity reads 2.75
-  mV/kOhm at tt and 2.41 at ss_cold (CI run).
+  the loop stable at the peak charging current. The sensitivity reads 2.77
+  mV/kOhm at tt and 2.46 at ss_cold (CI run).
 - Noise. The drivers use 1 kOhm networks, so the input noise is 5.46
   pA/rtHz at tt and 6.79 at ss (CI run). The TIA's mirror is now its
   largest part.
 - Power. The readout takes 11.5 mW at tt (CI run) against the 18 mW limit.
-  The drivers take about 3.7 mW each and the TIA 3.6 mW.
+  The TIA draws 2.02 mA (tia bench at tt, CI run) and each driver about
+  2.0 mA (transient of the drivers in the readout at tt, outside CI).
 - CPU time. One calibration transient (8.3 us of the whole readout on
   transistors with the logic under d_cosim) took 62.5 s of one core at tt
-  (cal bench at tt, calibration_cpu_s, on an otherwise idle machine). Each
-  residual run holds two of them and each sense run one, with two 3 us
-  measurements. The whole of .ci/run took about 14 minutes on 8 cores.
+  (cal bench at tt, calibration_cpu_s, on an otherwise idle machine) and
+  92.6 s in the CI run, with every core busy. Each residual run holds two of
+  them and each sense run one, with two 3 us measurements. The whole of
+  .ci/run took about 15 minutes on 8 cores, of which the specification rows
+  took 456 s.
 
 ## Files
 
