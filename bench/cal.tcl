@@ -1,4 +1,3 @@
-# Calibration at one C0, then the residual at 9.88 MHz
 source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
 readout::main {

@@ -1,5 +1,3 @@
-# Figures computed from ngspice results by the calibration benches
-
 namespace eval measure {
     namespace export *
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}

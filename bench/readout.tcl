@@ -1,5 +1,3 @@
-# Decks and runs shared by the calibration, residual and sense benches
-
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval readout {

@@ -1,4 +1,3 @@
-# Calibration with the offset bound at both signs, and the residual of each
 source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
 readout::main {

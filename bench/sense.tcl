@@ -1,4 +1,3 @@
-# Detector slope over Rm after one calibration at 4.15 pF
 source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
 readout::main {

@@ -1,8 +1,9 @@
-# Each test file runs in its own interpreter; a file that ends without its
-# totals line counts as one failure.
 set folder [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
+
+# Each test file runs in its own interpreter. A file that ends without its
+# totals line counts as one failure, and a skipped test as a failure too.
 foreach file [lsort [glob -directory $folder *.test]] {
     catch {exec [info nameofexecutable] $file 2>@1} output
     puts $output

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Draws doc/plots/calibration.png from the deck that `make cal` leaves behind.
 set -euo pipefail
 corner=${1:-tt}
 run=$(ls -d build/cal/"$corner"/spec/cal/*/ | head -n 1)
