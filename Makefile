@@ -1,5 +1,5 @@
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := xschem/xschemrc
 CELLS := bias drive_amp array tia peakdet comparator
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
@@ -21,6 +21,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< > build/xschem/$*.xschem.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.xschem.log)"; rm -f $@; exit 1; }
 
+# xschem writes the bit cell into the array's netlist.
+build/xschem/array.spice: xschem/array_bit.sch xschem/array_bit.sym
+
 # CALIBRATION AT ONE CORNER
 cal:
 	@if [ -z "$(filter $(CORNER),$(CORNERS))" ] || [ "$(words $(CORNER))" != 1 ]; then \
@@ -36,8 +39,6 @@ plots: cal
 # PROJECT TESTS
 test: all
 	tclsh tests/all.tcl
-
-build/xschem/array.spice: xschem/array_bit.sch xschem/array_bit.sym
 
 clean:
 	rm -rf build
