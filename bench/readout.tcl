@@ -106,17 +106,24 @@ proc readout::simulate {name text} {
     set handle [open $log]
     set output [read $handle]
     close $handle
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|Unable to open|no such vector} $line]} {
-            error "ngspice reported '[string trim $line]' in $name; see $log"
-        }
-    }
+    check_log $name $output $log
     variable seconds
     set handle [open $times]
     lassign [read $handle] user system
     close $handle
     set seconds($name) [expr {$user + $system}]
     return [measure::values $output]
+}
+
+# ngspice goes on after many errors that void a run (a bad alter, an
+# unknown command, a dropped device line), so any such line stops the bench.
+proc readout::check_log {name output log} {
+    set voiding {^\s*(error|fatal)\y|\yerror:|timestep too small|simulation\(s\) aborted|interrupted due to error|unable to open|no such vector|no such command|no such device|unknown subckt|is not a valid|could not find a valid|undefined parameter|too few parameters|too many parameters}
+    foreach line [split $output \n] {
+        if {[regexp -nocase $voiding $line]} {
+            error "ngspice reported '[string trim $line]' in $name; see $log"
+        }
+    }
 }
 
 # CLOCK PHASE
