@@ -1,5 +1,8 @@
 bias start-up after a 10 us supply ramp
 
+.include ../spice/drive_p.spice
+.include ../spice/drive_n.spice
+
 xdut vdd 0 ib_drp ib_drn ib_tia ib_pd bias
 
 * SUPPLY RAMP
@@ -7,13 +10,20 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 cdecouple vdd 0 100p
 
+* MID-SUPPLY REFERENCE
+* vcm follows the ramp, as a host divider would.
+rcm_top vdd vcm 20k
+rcm_bottom vcm 0 20k
+ccm vcm 0 10p
+
 * LOADS
-* Each output feeds the pMOS diode at the input of its block's mirror.
-vmeas vdd tia_in 0
-xload_tia ib_tia ib_tia tia_in tia_in sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_drp ib_drp ib_drp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_drn ib_drn ib_drn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_pd ib_pd ib_pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each output feeds its own block, idle with its loop closed as in the
+* readout, so the sinks see the blocks' own diodes and headroom.
+vmeas tia_bias ib_tia 0
+xdrive_p vdd 0 ib_drp vcm vcm drv drv drive_p
+xdrive_n vdd 0 ib_drn vcm vcm drv_n drv_n drive_n
+xtia vdd 0 tia_bias vcm vcm tia_out tia_out tia
+xpeakdet vdd 0 ib_pd vcm tia_out pd_drain pd_drain det peakdet
 
 .control
 save v(vdd) i(vmeas)
@@ -25,9 +35,6 @@ let ibias_at = 0.9 * ibias_avg
 meas tran t_bias when i(vmeas)=$&ibias_at cross=last
 let ibias_ua = ibias_avg * 1e6
 let time_us = (t_bias - t_supply) * 1e6
-if time_us < 0
-  let time_us = 0
-end
 print ibias_ua time_us
 .endc
 .end

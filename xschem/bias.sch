@@ -39,12 +39,12 @@ C {lab_pin.sym} 100 370 0 0 {name=l_rs_p lab=rs}
 C {lab_pin.sym} 100 430 0 0 {name=l_rs_m lab=vss}
 C {lab_pin.sym} 80 400 0 0 {name=l_rs_b lab=vss}
 T {Rs near 3.7 kOhm sets 20 uA at tt (gm of Mn1 near 2/Rs)} 140 400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=Ms1 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=Ms1 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 520 30 0 1 {name=l_Ms1_d lab=su}
 C {lab_pin.sym} 480 0 0 0 {name=l_Ms1_g lab=vss}
 C {lab_pin.sym} 520 -30 0 1 {name=l_Ms1_s lab=vdd}
 C {lab_pin.sym} 520 0 0 1 {name=l_Ms1_b lab=vdd}
-T {start-up pull-up, long so it draws under 1 uA} 540 35 0 0 0.15 0.15 {}
+T {start-up pull-up near 1 uA, L = 16 because L = 20 fails the model check at ss} 540 35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=Ms2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 520 170 0 1 {name=l_Ms2_d lab=su}
 C {lab_pin.sym} 480 200 0 0 {name=l_Ms2_g lab=ng}

@@ -12,30 +12,30 @@ C {ipin.sym} -200 120 0 0 {name=p5 lab=in}
 C {opin.sym} -200 150 0 0 {name=p6 lab=out}
 C {ipin.sym} -200 180 0 0 {name=p7 lab=fb}
 C {opin.sym} -200 210 0 0 {name=p8 lab=det}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=Mb1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=Mb1 W=32 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 120 30 0 1 {name=l_Mb1_d lab=ibias}
 C {lab_pin.sym} 80 0 0 0 {name=l_Mb1_g lab=ibias}
 C {lab_pin.sym} 120 -30 0 1 {name=l_Mb1_s lab=vdd}
 C {lab_pin.sym} 120 0 0 1 {name=l_Mb1_b lab=vdd}
-T {bias diode, takes the 20 uA sink} 140 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mb2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+T {bias diode, wide so the bias sink keeps 0.45 V at ss_cold} 140 35 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mb2 W=32 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 320 30 0 1 {name=l_Mb2_d lab=nbias}
 C {lab_pin.sym} 280 0 0 0 {name=l_Mb2_g lab=ibias}
 C {lab_pin.sym} 320 -30 0 1 {name=l_Mb2_s lab=vdd}
 C {lab_pin.sym} 320 0 0 1 {name=l_Mb2_b lab=vdd}
-T {copy of the bias for the nMOS tail} 340 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=Mb3 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+T {copy of the bias for the nMOS tail, equal to Mb1} 340 35 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=Mb3 W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 320 170 0 1 {name=l_Mb3_d lab=nbias}
 C {lab_pin.sym} 280 200 0 0 {name=l_Mb3_g lab=nbias}
 C {lab_pin.sym} 320 230 0 1 {name=l_Mb3_s lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l_Mb3_b lab=vss}
-T {tail mirror diode} 340 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=Mt W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+T {tail mirror diode, equal to Mt} 340 235 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=Mt W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 520 370 0 1 {name=l_Mt_d lab=tail}
 C {lab_pin.sym} 480 400 0 0 {name=l_Mt_g lab=nbias}
 C {lab_pin.sym} 520 430 0 1 {name=l_Mt_s lab=vss}
 C {lab_pin.sym} 520 400 0 1 {name=l_Mt_b lab=vss}
-T {tail, 20 uA} 540 435 0 0 0.15 0.15 {}
+T {tail, 20 uA, wide for a Vdsat near 0.1 V under the lvt pair at 1.62 V} 540 435 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=M1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {lab_pin.sym} 520 170 0 1 {name=l_M1_d lab=mirror}
 C {lab_pin.sym} 480 200 0 0 {name=l_M1_g lab=fb}
