@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 C0 ?= 4.15p
 CORNER ?= tt
 
-.PHONY: all netlist rtl cal plots test clean
+.PHONY: all netlist rtl cal crossings plots test clean
 
 all: netlist rtl
 
@@ -30,6 +30,11 @@ cal:
 		echo "make cal: unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; fi
 	@$(MAKE) --no-print-directory all
 	signoff sim signoff/readout.toml cal --corner $(CORNER) --at c0=$(C0) --out build/cal/$(CORNER)
+
+# RANGE CROSSINGS
+# Outside CI: each block's shortest bench and the calibration at the crossings.
+crossings: all
+	tclsh bench/crossings.tcl
 
 # PLOTS
 # The calibration plot reruns the deck that make cal leaves, with gnuplot.
