@@ -1,8 +1,10 @@
 .subckt sar_logic vdd vss clk rst_n cmp b0 b1 b2 b3 b4 b5 b6 done sat
 
 * INPUTS
+xclk_buffer clk vss vss vdd vdd clk_buffered sky130_fd_sc_hd__buf_2
+xrst_buffer rst_n vss vss vdd vdd rst_n_buffered sky130_fd_sc_hd__buf_2
 xcmp_buffer cmp vss vss vdd vdd cmp_buffered sky130_fd_sc_hd__buf_2
-ainputs [clk rst_n cmp_buffered] [d_clk d_rst_n d_cmp] logic_in
+ainputs [clk_buffered rst_n_buffered cmp_buffered] [d_clk d_rst_n d_cmp] logic_in
 
 * SEARCH
 * d_cosim maps the first node of each list to the most significant bit.

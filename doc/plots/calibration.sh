@@ -15,7 +15,11 @@ wrdata plot.txt v(xdut.tia_out) code v(vref)
 .endc
 .end
 DECK
-(cd "$run" && ngspice -b "$work/plot.sp" > "$work/plot.log" 2>&1 && mv plot.txt "$work/")
+# ngspice takes signoff's start-up file from the make cal run (one thread, hsa behaviour).
+init=build/cal/"$corner"/spice
+[ -f "$init/.spiceinit" ] || { echo "no $init/.spiceinit: run make cal first" >&2; exit 1; }
+init=$(cd "$init" && pwd)
+(cd "$run" && SPICE_USERINIT_DIR="$init" ngspice -b "$work/plot.sp" > "$work/plot.log" 2>&1 && mv plot.txt "$work/")
 
 # DRAW
 gnuplot <<PLOT
