@@ -1,6 +1,6 @@
 array code steps at 5 MHz
 
-xdut vdd 0 vcm drv_n top b0 b1 b2 b3 b4 b5 b6 array
+xdut vdd 0 vcm drv_n top b0 b1 b2 b3 b4 b5 b6 0 array
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -32,7 +32,7 @@ c0 drv sense 6p
 xdn vdd 0 ibias_n vcm sine drv_n fb_n drive_n
 vprobe_n fb_n drv_n dc 0 ac {vn}
 iprobe_n 0 fb_n dc 0 ac {inj}
-xarr vdd 0 vcm drv_n sense bits bits bits bits bits bits bits array
+xarr vdd 0 vcm drv_n sense bits bits bits bits bits bits bits bits array
 vbits bits 0 {vdd}
 
 * TIA AND ITS LOADS

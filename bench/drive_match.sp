@@ -27,7 +27,7 @@ cc0 drv sense {c0}
 
 * ANTIPHASE DRIVER AND ARRAY
 xdn vdd 0 ibias_n vcm sine drv_n drv_n drive_n
-xarr vdd 0 vcm drv_n sense b0 b1 b2 b3 b4 b5 b6 array
+xarr vdd 0 vcm drv_n sense b0 b1 b2 b3 b4 b5 b6 vdd array
 vb0 b0 0 {b0*vdd}
 vb1 b1 0 {b1*vdd}
 vb2 b2 0 {b2*vdd}

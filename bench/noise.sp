@@ -5,7 +5,7 @@ input current noise at 9.88 MHz
 .include ../spice/readout.spice
 .option sparse
 
-xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 det readout
+xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 vdd det readout
 
 * SUPPLIES AND REFERENCES
 * vcm comes from the host through 200 ohm with its decoupling, which stays

@@ -4,7 +4,7 @@ supply power while measuring at 9.88 MHz
 .include ../spice/drive_n.spice
 .include ../spice/readout.spice
 
-xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 det readout
+xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 vdd det readout
 
 * SUPPLIES AND REFERENCES
 * vcm comes from the host through 200 ohm with its decoupling, and vref is

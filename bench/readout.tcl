@@ -71,17 +71,19 @@ proc readout::fixture {c0 frequency args} {
             "cmotional m1 m2 $cm" \
             "lmotional m2 sense $lm"
     }
-    lappend lines "xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 det readout"
+    lappend lines "xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 done det readout"
     return [join $lines \n]
 }
 
-# Bit lines held at a code, for the AC and measurement runs.
-proc readout::bits {code} {
+# Bit lines held at a code, for the AC and measurement runs. done is high
+# once the search has ended, which switches the array's centring cell in.
+proc readout::bits {code {done 1}} {
     set supply [setting SIGNOFF_VDD]
     set lines {}
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend lines "vb$bit b$bit 0 [expr {($code >> $bit) & 1 ? $supply : 0}]"
     }
+    lappend lines "vdone done 0 [expr {$done ? $supply : 0}]"
     return [join $lines \n]
 }
 
@@ -137,7 +139,7 @@ proc readout::clock_delay {c0} {
     set frequency [expr {1.0 / $period}]
     set supply [setting SIGNOFF_VDD]
     set text [join [list [head "clock phase at 5 MHz"] \
-        [fixture $c0 $frequency] [bits 0] "vclock clk 0 0" \
+        [fixture $c0 $frequency] [bits 0 0] "vclock clk 0 0" \
         ".control" \
         "ac lin 1 $frequency $frequency" \
         "let low_re = real(v(xdut.xcomparator.inp_f))" \

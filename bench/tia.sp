@@ -14,7 +14,7 @@ xtia vdd 0 ibias vcm in out out tia
 vdrv drv 0 {vdd/2}
 c0 drv in 6.0p
 vdrvn drvn 0 {vdd/2}
-xarr vdd 0 vcm drvn in vdd vdd vdd vdd vdd vdd vdd array
+xarr vdd 0 vcm drvn in vdd vdd vdd vdd vdd vdd vdd vdd array
 
 * OUTPUT LOAD
 vref ref 0 {vdd/2}

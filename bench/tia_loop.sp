@@ -18,7 +18,7 @@ iprobe 0 out dc 0 ac 0
 vdrv drv 0 {vdd/2}
 c0 drv in 6.0p
 vdrvn drvn 0 {vdd/2}
-xarr vdd 0 vcm drvn in vdd vdd vdd vdd vdd vdd vdd array
+xarr vdd 0 vcm drvn in vdd vdd vdd vdd vdd vdd vdd vdd array
 
 * OUTPUT LOAD
 vref ref 0 {vdd/2}

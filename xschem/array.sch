@@ -19,6 +19,7 @@ C {ipin.sym} -200 240 0 0 {name=p9 lab=b3}
 C {ipin.sym} -200 270 0 0 {name=p10 lab=b4}
 C {ipin.sym} -200 300 0 0 {name=p11 lab=b5}
 C {ipin.sym} -200 330 0 0 {name=p12 lab=b6}
+C {ipin.sym} -200 360 0 0 {name=p13 lab=half}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=34.5 L=34.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=top}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=drv_n}
@@ -77,3 +78,10 @@ C {lab_pin.sym} 320 900 0 0 {name=lb6_vcm lab=vcm}
 C {lab_pin.sym} 320 920 0 0 {name=lb6_drv_n lab=drv_n}
 C {lab_pin.sym} 320 940 0 0 {name=lb6_b6 lab=b6}
 C {lab_pin.sym} 480 900 0 1 {name=lb6_top lab=top}
+C {array_bit.sym} 400 1050 0 0 {name=xhalf weight=1 wn=3 wp=6 wvn=0.42 wvp=0.84}
+C {lab_pin.sym} 320 1010 0 0 {name=lh_vdd lab=vdd}
+C {lab_pin.sym} 320 1030 0 0 {name=lh_vss lab=vss}
+C {lab_pin.sym} 320 1050 0 0 {name=lh_vcm lab=vcm}
+C {lab_pin.sym} 320 1070 0 0 {name=lh_drv_n lab=drv_n}
+C {lab_pin.sym} 320 1090 0 0 {name=lh_half lab=half}
+C {lab_pin.sym} 480 1050 0 1 {name=lh_top lab=top}
