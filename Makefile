@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 C0 ?= 4.15p
 CORNER ?= tt
 
-.PHONY: all netlist rtl cal crossings plots test clean
+.PHONY: all netlist rtl cal crossings centring plots test clean
 
 all: netlist rtl
 
@@ -31,10 +31,11 @@ cal:
 	@$(MAKE) --no-print-directory all
 	signoff sim signoff/readout.toml cal --corner $(CORNER) --at c0=$(C0) --out build/cal/$(CORNER)
 
-# RANGE CROSSINGS
-# Outside CI: each block's shortest bench and the calibration at the crossings.
-crossings: all
-	tclsh bench/crossings.tcl
+# SWEEPS OUTSIDE CI
+# crossings runs the short benches and the calibration at the range crossings,
+# centring the calibration across one array step; each writes its doc/ table.
+crossings centring: all
+	tclsh bench/sweeps.tcl $@
 
 # PLOTS
 # The calibration plot reruns the deck that make cal leaves, with gnuplot.
