@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {weight units of 4.03 um square: 35 fF each at typical} 60 -80 0 0 0.2 0.2 {}
-T {gate drivers: the second inverter drives up to 2.5 pF of MSB gates, the bits settle for two clocks} 260 -80 0 0 0.2 0.2 {}
+T {weight units of 4.03 um by length: 35 fF each at typical for a square unit} 60 -80 0 0 0.2 0.2 {}
+T {first inverter drives bn, the M6 and M7 gates (1.3 pF at the MSB)
+second drives bp, the M5 and M8 gates (0.5 pF at the MSB)
+both scale with weight for edges well under 1 ns at ss_cold} 260 -110 0 0 0.2 0.2 {}
 T {drv_n switch: wn and wp scale with weight for an MSB RonC near 0.1 ns at ss_cold} 660 -80 0 0 0.2 0.2 {}
 T {vcm switch: an eighth of the width, it only carries the virtual-ground swing} 860 -80 0 0 0.2 0.2 {}
 C {iopin.sym} 40 300 0 0 {name=p1 lab=vdd}
@@ -14,25 +16,25 @@ C {iopin.sym} 40 360 0 0 {name=p3 lab=vcm}
 C {iopin.sym} 40 390 0 0 {name=p4 lab=drv_n}
 C {iopin.sym} 40 420 0 0 {name=p5 lab=top}
 C {ipin.sym} 40 450 0 0 {name=p6 lab=b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.03 L=4.03 MF=\{weight\} spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.03 L=\{length\} MF=\{weight\} spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=top}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=bot}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M1 W=\{first_n\} L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 320 70 0 1 {name=l3 lab=bn}
 C {lab_pin.sym} 280 100 0 0 {name=l4 lab=b}
 C {lab_pin.sym} 320 130 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=\{first_p\} L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=b}
 C {lab_pin.sym} 320 30 0 1 {name=l9 lab=bn}
 C {lab_pin.sym} 320 0 0 1 {name=l10 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M3 W=\{second_n\} L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 520 70 0 1 {name=l11 lab=bp}
 C {lab_pin.sym} 480 100 0 0 {name=l12 lab=bn}
 C {lab_pin.sym} 520 130 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M4 W=\{second_p\} L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 520 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l16 lab=bn}
 C {lab_pin.sym} 520 30 0 1 {name=l17 lab=bp}
