@@ -45,3 +45,6 @@ clean:
 
 # LOGIC
 -include rtl/rtl.mk
+
+# ARRAY LAYOUT
+include layout/layout.mk

@@ -6,9 +6,9 @@ S {}
 E {}
 T {fixed part: 69 units of 4.03 um square, 2.42 pF at typical
 the same unit as the bits, so the edge term scales alike} 40 -140 0 0 0.2 0.2 {}
-T {bit k: 2^k units, drv_n switch 3 um (n) and 6 um (p) a unit, vcm switch an eighth of that
-first gate inverter as the vcm switch, second a third of it} 300 -140 0 0 0.2 0.2 {}
-T {wire loads until drawn: top plate bus and drv_n bus, about 150 um each} 40 260 0 0 0.2 0.2 {}
+T {bit k: 2^k units, drv_n switch 3 um (n) and 6 um (p) a unit, vcm switch an eighth of that, at least 1 um (n) and 2 um (p)
+first gate inverter as the vcm switch, second a third of it, each at least 1 um (n) and 2 um (p)
+fingers of at least 1 um leave room for two source and drain straps} 300 -140 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 60 0 0 {name=p3 lab=vcm}
@@ -25,27 +25,21 @@ C {ipin.sym} -200 360 0 0 {name=p13 lab=half}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.03 L=4.03 MF=69 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=top}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=drv_n}
-C {capa.sym} 100 320 0 0 {name=cwire_top value=30f m=1}
-C {lab_pin.sym} 100 290 0 0 {name=l3 lab=top}
-C {lab_pin.sym} 100 350 0 0 {name=l4 lab=vss}
-C {capa.sym} 200 320 0 0 {name=cwire_drvn value=40f m=1}
-C {lab_pin.sym} 200 290 0 0 {name=l5 lab=drv_n}
-C {lab_pin.sym} 200 350 0 0 {name=l6 lab=vss}
-C {array_bit.sym} 400 0 0 0 {name=xb0 weight=1 length=4.03 wn=3 wp=6 wvn=0.42 wvp=0.84 first_n=0.42 first_p=0.84 second_n=0.42 second_p=0.84}
+C {array_bit.sym} 400 0 0 0 {name=xb0 weight=1 length=4.03 wn=3 wp=6 wvn=1 wvp=2 first_n=1 first_p=2 second_n=1 second_p=2}
 C {lab_pin.sym} 320 -40 0 0 {name=lb0_vdd lab=vdd}
 C {lab_pin.sym} 320 -20 0 0 {name=lb0_vss lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=lb0_vcm lab=vcm}
 C {lab_pin.sym} 320 20 0 0 {name=lb0_drv_n lab=drv_n}
 C {lab_pin.sym} 320 40 0 0 {name=lb0_b0 lab=b0}
 C {lab_pin.sym} 480 0 0 1 {name=lb0_top lab=top}
-C {array_bit.sym} 400 150 0 0 {name=xb1 weight=2 length=4.03 wn=6 wp=12 wvn=0.75 wvp=1.5 first_n=0.75 first_p=1.5 second_n=0.42 second_p=0.84}
+C {array_bit.sym} 400 150 0 0 {name=xb1 weight=2 length=4.03 wn=6 wp=12 wvn=1 wvp=2 first_n=1 first_p=2 second_n=1 second_p=2}
 C {lab_pin.sym} 320 110 0 0 {name=lb1_vdd lab=vdd}
 C {lab_pin.sym} 320 130 0 0 {name=lb1_vss lab=vss}
 C {lab_pin.sym} 320 150 0 0 {name=lb1_vcm lab=vcm}
 C {lab_pin.sym} 320 170 0 0 {name=lb1_drv_n lab=drv_n}
 C {lab_pin.sym} 320 190 0 0 {name=lb1_b1 lab=b1}
 C {lab_pin.sym} 480 150 0 1 {name=lb1_top lab=top}
-C {array_bit.sym} 400 300 0 0 {name=xb2 weight=4 length=4.03 wn=12 wp=24 wvn=1.5 wvp=3 first_n=1.5 first_p=3 second_n=0.5 second_p=1}
+C {array_bit.sym} 400 300 0 0 {name=xb2 weight=4 length=4.03 wn=12 wp=24 wvn=1.5 wvp=3 first_n=1.5 first_p=3 second_n=1 second_p=2}
 C {lab_pin.sym} 320 260 0 0 {name=lb2_vdd lab=vdd}
 C {lab_pin.sym} 320 280 0 0 {name=lb2_vss lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=lb2_vcm lab=vcm}
@@ -80,7 +74,7 @@ C {lab_pin.sym} 320 900 0 0 {name=lb6_vcm lab=vcm}
 C {lab_pin.sym} 320 920 0 0 {name=lb6_drv_n lab=drv_n}
 C {lab_pin.sym} 320 940 0 0 {name=lb6_b6 lab=b6}
 C {lab_pin.sym} 480 900 0 1 {name=lb6_top lab=top}
-C {array_bit.sym} 400 1050 0 0 {name=xhalf weight=1 length=1.94 wn=3 wp=6 wvn=0.42 wvp=0.84 first_n=0.42 first_p=0.84 second_n=0.42 second_p=0.84}
+C {array_bit.sym} 400 1050 0 0 {name=xhalf weight=1 length=1.94 wn=3 wp=6 wvn=1 wvp=2 first_n=1 first_p=2 second_n=1 second_p=2}
 C {lab_pin.sym} 320 1010 0 0 {name=lhalf_vdd lab=vdd}
 C {lab_pin.sym} 320 1030 0 0 {name=lhalf_vss lab=vss}
 C {lab_pin.sym} 320 1050 0 0 {name=lhalf_vcm lab=vcm}
