@@ -69,8 +69,11 @@ set grid 16
 
 # Bits in a common-centroid pattern. Each unit of the inner 14 x 14 pairs with
 # its mirror through the centre. The two central pairs hold b1 and b0, the
-# latter sharing its pair with a fixed unit; the rest go out in bit-reversed
-# order, so every bit spreads over the whole array.
+# latter sharing its pair with a fixed unit, and three pairs on the edge are
+# spares on vss; the rest go out in bit-reversed order, so every bit spreads
+# over the whole array. The spares keep every active unit's neighbours alike
+# while the fixed part holds 63 units, which keeps the bottom of the range
+# under 3.0 pF at ss with the wiring.
 proc reversed {value bits} {
     set result 0
     for {set i 0} {$i < $bits} {incr i} {
@@ -83,11 +86,12 @@ set pairs {}
 for {set row 0} {$row < 7} {incr row} {
     for {set column 0} {$column < 14} {incr column} {
         if {($row == 6 && $column == 6) || ($row == 6 && $column == 7)} continue
+        if {$row == 0 && $column in {0 6 13}} continue
         lappend pairs [list [reversed [llength $pairs] 7] $row $column]
     }
 }
 set order [lsort -integer -index 0 $pairs]
-set groups {b6 32 b5 16 b4 8 b3 4 b2 2 fixed 34}
+set groups {b6 32 b5 16 b4 8 b3 4 b2 2 fixed 31}
 set next 0
 foreach {net count} $groups {
     for {set i 0} {$i < $count} {incr i} {
@@ -101,6 +105,10 @@ set owner(7,8) b1
 set owner(8,7) b1
 set owner(7,7) b0
 set owner(8,8) fixed
+set spares {1 1 0 1  14 14 15 14  1 14 0 14  14 1 15 1  1 7 0 7  14 8 15 8}
+foreach {row column ring_row ring_column} $spares {
+    set owner($row,$column) spare
+}
 
 # Tracks under each inner column, one a net, in this order.
 set track_nets {fixed b0 b1 b2 b3 b4 b5 b6}
@@ -151,6 +159,27 @@ foreach place $ring {
     if {$row + 1 < $grid && ($column == 0 || $column == $grid - 1) && !($row == 0 && $column == 0)} {
         draw_rect metal3 [expr {$x - 2.945}] [expr {$y + 2.2}] [expr {$x + 2.945}] [expr {[row_y [expr {$row + 1}]] - 2.2}]
     }
+}
+
+# spares to the ring
+foreach {row column ring_row ring_column} $spares {
+    set x [column_x $column]
+    draw_rect metal3 [expr {$x - 2.945}] [expr {[row_y [expr {min($row, $ring_row)}]] + 2.2}] \
+        [expr {$x + 2.945}] [expr {[row_y [expr {max($row, $ring_row)}]] - 2.2}]
+}
+
+# ROW GAP SHIELDS
+# Between the rows the bottom-plate tracks see the edges of the top plates, so
+# a metal 2 strip on vss covers every gap.
+for {set row 0} {$row < $grid - 2} {incr row} {
+    set low [expr {[row_y $row] + 2.015}]
+    set high [expr {[row_y [expr {$row + 1}]] - 2.015}]
+    draw_rect metal2 [column_x 0] $low [column_x [expr {$grid - 1}]] $high
+    set middle [expr {($low + $high) / 2}]
+    if {$row > 0} {
+        draw_via via2 [column_x 0] $middle
+    }
+    draw_via via2 [column_x [expr {$grid - 1}]] $middle
 }
 
 # TOP PLATES
@@ -213,6 +242,7 @@ for {set column 1} {$column < $grid - 1} {incr column} {
     }
     for {set row 1} {$row < $grid - 1} {incr row} {
         set net $owner($row,$column)
+        if {$net eq "spare"} continue
         set x [column_x $column]
         set y [row_y $row]
         draw_via via2 [expr {$x + $drop_x}] $y

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fixed part: 69 units of 4.03 um square, 2.42 pF at typical
+T {fixed part: 63 units of 4.03 um square, 2.21 pF at typical, 2.39 pF with the wiring
 the same unit as the bits, so the edge term scales alike} 40 -140 0 0 0.2 0.2 {}
 T {bit k: 2^k units, drv_n switch 3 um (n) and 6 um (p) a unit, vcm switch an eighth of that, at least 1 um (n) and 2 um (p)
 first gate inverter as the vcm switch, second a third of it, each at least 1 um (n) and 2 um (p)
@@ -22,9 +22,13 @@ C {ipin.sym} -200 270 0 0 {name=p10 lab=b4}
 C {ipin.sym} -200 300 0 0 {name=p11 lab=b5}
 C {ipin.sym} -200 330 0 0 {name=p12 lab=b6}
 C {ipin.sym} -200 360 0 0 {name=p13 lab=half}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.03 L=4.03 MF=69 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.03 L=4.03 MF=63 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=top}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=drv_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 150 0 0 {name=C2 model=cap_mim_m3_1 W=4.03 L=4.03 MF=6 spiceprefix=X}
+C {lab_pin.sym} 100 120 0 0 {name=l3 lab=top}
+C {lab_pin.sym} 100 180 0 0 {name=l4 lab=vss}
+T {spares: 6 units on vss at the edge of the pattern, so every active unit has alike neighbours} 140 140 0 0 0.2 0.2 {}
 C {array_bit.sym} 400 0 0 0 {name=xb0 weight=1 length=4.03 wn=3 wp=6 wvn=1 wvp=2 first_n=1 first_p=2 second_n=1 second_p=2}
 C {lab_pin.sym} 320 -40 0 0 {name=lb0_vdd lab=vdd}
 C {lab_pin.sym} 320 -20 0 0 {name=lb0_vss lab=vss}
