@@ -1,6 +1,6 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout lvs pex
+.PHONY: layout lvs merged pex
 
 # ARRAY LAYOUT
 layout: build/layout/array.gds
@@ -15,3 +15,14 @@ build/layout/array.gds: layout/array.tcl
 # DRC AND LVS
 lvs: layout netlist
 	signoff run signoff/array.toml --only drc,lvs
+
+# EXTRACTION
+# The readout's benches simulate the merged extraction, which signoff/readout.toml names.
+merged: build/extracted/array_merged.spice
+
+build/extracted/array_merged.spice: build/layout/array.gds build/xschem/array.spice layout/merge.tcl
+	signoff extract signoff/array.toml array
+	tclsh layout/merge.tcl build/extracted/array.spice $@
+
+pex: merged
+	@$(MAKE) --no-print-directory cal
