@@ -10,7 +10,7 @@ xdrive_p vdd vss ib_drp vcm sine drv drv drive_p
 xdrive_n vdd vss ib_drn vcm sine drv_n drv_n drive_n
 
 * CANCELLATION ARRAY
-xarray vdd vss vcm drv_n sense b0 b1 b2 b3 b4 b5 b6 array
+xarray vdd vss vcm drv_n sense b0 b1 b2 b3 b4 b5 b6 vss array
 
 * TIA
 xtia vdd vss ib_tia vcm sense tia_out tia_out tia
