@@ -1,4 +1,3 @@
-# Run with: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl
 drc off
 load array -force
 units microns
@@ -124,6 +123,7 @@ proc row_y {row} {
     return [expr {$row * $pitch_y}]
 }
 
+# PLACEMENT
 for {set row 0} {$row < $grid} {incr row} {
     for {set column 0} {$column < $grid} {incr column} {
         set x [column_x $column]

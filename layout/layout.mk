@@ -26,3 +26,6 @@ build/extracted/array_merged.spice: build/layout/array.gds build/xschem/array.sp
 
 pex: merged
 	@$(MAKE) --no-print-directory cal
+
+# Every calibration simulates the drawn array.
+cal: merged

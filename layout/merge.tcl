@@ -1,4 +1,3 @@
-# Usage: tclsh layout/merge.tcl EXTRACTED MERGED
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh layout/merge.tcl EXTRACTED MERGED"
     exit 2

@@ -1,4 +1,3 @@
-# Run with: klayout -zz -r doc/plots/array_layout.py
 import os
 import pya
 
