@@ -51,3 +51,6 @@ clean:
 
 # LOGIC
 -include rtl/rtl.mk
+
+# ARRAY LAYOUT
+include layout/layout.mk
