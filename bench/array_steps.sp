@@ -1,6 +1,6 @@
 array code steps at 5 MHz
 
-xdut vdd 0 vcm drv_n top b0 b1 b2 b3 b4 b5 b6 half array
+xdut vdd 0 vcm drv_n top b0 b1 b2 b3 b4 b5 b6 centre array
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -22,7 +22,7 @@ vb3 b3 0 0
 vb4 b4 0 0
 vb5 b5 0 0
 vb6 b6 0 0
-vhalf half 0 0
+vcentre centre 0 0
 
 .control
 op
@@ -73,7 +73,7 @@ while code < 128
   let code = code + 1
 end
 
-* HALF STEP AT CODE 0
+* CENTRING CELL AT CODE 0
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = 0
@@ -81,11 +81,11 @@ alter vb3 dc = 0
 alter vb4 dc = 0
 alter vb5 dc = 0
 alter vb6 dc = 0
-alter vhalf dc = $&supply
+alter vcentre dc = $&supply
 ac lin 1 $&freq $&freq
 let value = imag(i(vtop)) / (2 * pi * freq)
 setplot const
-let half_cap = ac1.value
+let centre_cap = ac1.value
 destroy ac1
 
 * STEP FIGURES
@@ -103,13 +103,13 @@ let step_max_ff = vecmax(step) * 1e15
 let lsb_ff = mean_step * 1e15
 let step_excess_ff = step_max_ff - lsb_ff
 let step_error_ff = vecmax(abs(step - mean_step)) * 1e15
-let half_step_ff = (half_cap - cap[0]) * 1e15
-let half_step_ratio = half_step_ff / lsb_ff
+let centre_ff = (centre_cap - cap[0]) * 1e15
+let centre_ratio = centre_ff / lsb_ff
 
 * MSB switch time constant
 let msb_g = conductance[64] - conductance[0]
 let msb_b = (cap[64] - cap[0]) * 2 * pi * freq
 let ronc_msb_ns = msb_g * msb_b / ((msb_g * msb_g + msb_b * msb_b) * 2 * pi * freq) * 1e9
-print cmin_pf cmax_pf lsb_ff step_min_ff step_max_ff step_excess_ff step_error_ff half_step_ff half_step_ratio ronc_msb_ns
+print cmin_pf cmax_pf lsb_ff step_min_ff step_max_ff step_excess_ff step_error_ff centre_ff centre_ratio ronc_msb_ns
 .endc
 .end

@@ -52,8 +52,15 @@ proc generate {args} {
 }
 
 # UNIT CAPACITORS
-set unit [generate sky130::sky130_fd_pr__cap_mim_m3_1 w 4.03 l 4.03]
-set half_unit [generate sky130::sky130_fd_pr__cap_mim_m3_1 w 4.03 l 1.94]
+set unit_size 4.03
+set unit [generate sky130::sky130_fd_pr__cap_mim_m3_1 w $unit_size l $unit_size]
+set centre_size 2.0
+set centre_unit [generate sky130::sky130_fd_pr__cap_mim_m3_1 w $centre_size l $centre_size]
+
+# The centring cell is placed with its left edge, and so its top-plate landing,
+# where a unit's is. Its contact strip and its bottom-plate drop then sit
+# 2.03 um further left than a unit's.
+set centre_shift [expr {($unit_size - $centre_size) / 2}]
 
 # The bottom plate reaches 2.945 um either side of a unit's origin, and its
 # contact strip sits on the right. The pitch keeps every capacitor 1.34 um
@@ -129,7 +136,7 @@ for {set row 0} {$row < $grid} {incr row} {
         set x [column_x $column]
         set y [row_y $row]
         if {$row == 0 && $column == 0} {
-            place_cell $half_unit $x $y
+            place_cell $centre_unit [expr {$x - $centre_shift}] $y
             continue
         }
         place_cell $unit $x $y
@@ -208,7 +215,7 @@ set top_west [expr {[column_x 1] + $landing_x - 0.8}]
 set top_east [expr {[column_x [expr {$grid - 2}]] + $landing_x + 0.8}]
 port_label top metal5 $top_west $north_y $top_east [expr {$north_y + 3.0}] 5
 
-# half unit, reached from the strap of column 1
+# centring cell, reached from the strap of column 1
 landing [column_x 0] [row_y 0]
 draw_rect metal5 [expr {[column_x 0] + $landing_x - 0.8}] [expr {[row_y 0] - 0.8}] \
     [expr {[column_x 1] + $landing_x}] [expr {[row_y 0] + 0.8}]
@@ -219,13 +226,13 @@ draw_rect metal5 [expr {[column_x 0] + $landing_x - 0.8}] [expr {[row_y 0] - 0.8
 # plates above shield the tracks from the top net. Via2 may not sit under a
 # capacitor (capm.8), so each plate drops beside it, right of the capacitor,
 # and a metal 2 stub crosses to its track.
-set bus_nets {fixed b6 b5 b4 b3 b2 b1 b0 half}
+set bus_nets {fixed b6 b5 b4 b3 b2 b1 b0 centre}
 set bus_pitch 1.6
 set bus_top [expr {[row_y 0] - 4.0}]
 foreach net $bus_nets {
     set bus_y($net) [expr {$bus_top - [lsearch $bus_nets $net] * $bus_pitch}]
 }
-set bus_bottom [expr {$bus_y(half) - 0.4}]
+set bus_bottom [expr {$bus_y(centre) - 0.4}]
 set drop_x 2.0
 
 proc bus_stack {x y} {
@@ -250,11 +257,11 @@ for {set column 1} {$column < $grid - 1} {incr column} {
         draw_via via1 $track_x($column,$net) $y 0.26 0.26 {0 0.05} {0.05 0}
     }
 }
-set x [expr {[column_x 0] + $drop_x}]
+set x [expr {[column_x 0] + $drop_x - 2 * $centre_shift}]
 draw_via via2 $x [row_y 0]
 draw_via via1 $x [row_y 0] 0.26 0.26 {0 0.05} {0.05 0.05}
-draw_rect metal1 [expr {$x - 0.15}] [expr {$bus_y(half) - 0.2}] [expr {$x + 0.15}] [row_y 0]
-bus_stack $x $bus_y(half)
+draw_rect metal1 [expr {$x - 0.15}] [expr {$bus_y(centre) - 0.2}] [expr {$x + 0.15}] [row_y 0]
+bus_stack $x $bus_y(centre)
 
 # SWITCH CELLS
 # Device kinds: name, model, length, pitch of the fingers, offset of the gate pads.
@@ -348,7 +355,7 @@ proc place_device {kind width finger x y gate even odd} {
 
 # Weights and widths of each cell, as in the schematic.
 set cells {
-    half 1 3 6 1 2 1 2 1 2
+    centre 1 3 6 1 2 1 2 1 2
     b0 1 3 6 1 2 1 2 1 2
     b1 2 6 12 1 2 1 2 1 2
     b2 4 12 24 1.5 3 1.5 3 1 2
@@ -451,7 +458,7 @@ foreach {net weight wn wp wvn wvp first_n first_p second_n second_p} $cells {
     # bit input
     set x [line_x left b]
     port_label $net metal3 [expr {$x - 0.2}] $port_bottom [expr {$x + 0.2}] [expr {$port_bottom + 1.0}] \
-        [expr {$net eq "half" ? 13 : 6 + [string index $net 1]}]
+        [expr {$net eq "centre" ? 13 : 6 + [string index $net 1]}]
 }
 
 # BUSES

@@ -21,7 +21,7 @@ C {ipin.sym} -200 240 0 0 {name=p9 lab=b3}
 C {ipin.sym} -200 270 0 0 {name=p10 lab=b4}
 C {ipin.sym} -200 300 0 0 {name=p11 lab=b5}
 C {ipin.sym} -200 330 0 0 {name=p12 lab=b6}
-C {ipin.sym} -200 360 0 0 {name=p13 lab=half}
+C {ipin.sym} -200 360 0 0 {name=p13 lab=centre}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.03 L=4.03 MF=63 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=top}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=drv_n}
@@ -78,13 +78,12 @@ C {lab_pin.sym} 320 900 0 0 {name=lb6_vcm lab=vcm}
 C {lab_pin.sym} 320 920 0 0 {name=lb6_drv_n lab=drv_n}
 C {lab_pin.sym} 320 940 0 0 {name=lb6_b6 lab=b6}
 C {lab_pin.sym} 480 900 0 1 {name=lb6_top lab=top}
-C {array_bit.sym} 400 1050 0 0 {name=xhalf weight=1 length=1.94 wn=3 wp=6 wvn=1 wvp=2 first_n=1 first_p=2 second_n=1 second_p=2}
-C {lab_pin.sym} 320 1010 0 0 {name=lhalf_vdd lab=vdd}
-C {lab_pin.sym} 320 1030 0 0 {name=lhalf_vss lab=vss}
-C {lab_pin.sym} 320 1050 0 0 {name=lhalf_vcm lab=vcm}
-C {lab_pin.sym} 320 1070 0 0 {name=lhalf_drv_n lab=drv_n}
-C {lab_pin.sym} 320 1090 0 0 {name=lhalf_half lab=half}
-C {lab_pin.sym} 480 1050 0 1 {name=lhalf_top lab=top}
-T {half step: one unit of half length (1.94 um, 17.6 fF at typical), in once done rises
-a shorter unit keeps to one capacitor, where two units in series would leave
-a floating middle node that needs its own DC path} 540 1060 0 0 0.2 0.2 {}
+C {array_bit.sym} 400 1050 0 0 {name=xcentre weight=1 width=2 length=2 wn=3 wp=6 wvn=1 wvp=2 first_n=1 first_p=2 second_n=1 second_p=2}
+C {lab_pin.sym} 320 1010 0 0 {name=lcentre_vdd lab=vdd}
+C {lab_pin.sym} 320 1030 0 0 {name=lcentre_vss lab=vss}
+C {lab_pin.sym} 320 1050 0 0 {name=lcentre_vcm lab=vcm}
+C {lab_pin.sym} 320 1070 0 0 {name=lcentre_drv_n lab=drv_n}
+C {lab_pin.sym} 320 1090 0 0 {name=lcentre_centre lab=centre}
+C {lab_pin.sym} 480 1050 0 1 {name=lcentre_top lab=top}
+T {centring cell: the kit's smallest MIM (2 um square, 10.3 fF at typical with its wiring), in once done rises
+it is under half a step because the search at 5 MHz sees the motional branch as 11.3 fF of extra C0} 540 1060 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {weight units of 4.03 um by length: 35 fF each at typical for a square unit} 60 -80 0 0 0.2 0.2 {}
+T {weight units of width by length: 35 fF each at typical for a 4.03 um square} 60 -80 0 0 0.2 0.2 {}
 T {first inverter drives bn, the M6 and M7 gates (1.3 pF at the MSB)
 second drives bp, the M5 and M8 gates (0.5 pF at the MSB)
 both scale with weight for edges well under 1 ns at ss_cold} 260 -110 0 0 0.2 0.2 {}
@@ -16,7 +16,7 @@ C {iopin.sym} 40 360 0 0 {name=p3 lab=vcm}
 C {iopin.sym} 40 390 0 0 {name=p4 lab=drv_n}
 C {iopin.sym} 40 420 0 0 {name=p5 lab=top}
 C {ipin.sym} 40 450 0 0 {name=p6 lab=b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.03 L=\{length\} MF=\{weight\} spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=\{width\} L=\{length\} MF=\{weight\} spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=top}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=bot}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M1 W=\{first_n\} L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}

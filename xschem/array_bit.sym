@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname weight=@weight length=@length wn=@wn wp=@wp wvn=@wvn wvp=@wvp first_n=@first_n first_p=@first_p second_n=@second_n second_p=@second_p"
-template="name=x1 weight=1 length=4.03 wn=0.42 wp=0.84 wvn=0.42 wvp=0.84 first_n=0.42 first_p=0.84 second_n=0.42 second_p=0.84"
+format="@name @pinlist @symname weight=@weight width=@width length=@length wn=@wn wp=@wp wvn=@wvn wvp=@wvp first_n=@first_n first_p=@first_p second_n=@second_n second_p=@second_p"
+template="name=x1 weight=1 width=4.03 length=4.03 wn=0.42 wp=0.84 wvn=0.42 wvp=0.84 first_n=0.42 first_p=0.84 second_n=0.42 second_p=0.84"
 }
 V {}
 S {}
