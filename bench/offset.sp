@@ -1,5 +1,8 @@
 TIA and comparator offset at the comparator input, one mismatch sample
 
+.include ../spice/drive_p.spice
+.include ../spice/drive_n.spice
+
 .param ref_offset=0
 
 * SUPPLIES AND REFERENCES
@@ -7,16 +10,23 @@ vsup vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 rcm mid vcm 200
 ccm vcm 0 10n
-ib ibias 0 20u
+
+* BIAS
+* The bias cell's other outputs feed idle drivers and the peak detector, as in the readout.
+xbias vdd 0 ib_drp ib_drn ib_tia ib_pd bias
 
 * TIA WITH ITS INPUT LOAD
 * The input has no DC path apart from Rf, so out settles at vcm plus the TIA offset.
-xtia vdd 0 ibias vcm in out out tia
-vdrv drv 0 {vdd/2}
+xtia vdd 0 ib_tia vcm in out out tia
+vsine sine_source 0 {vdd/2}
+rsine sine_source sine 50
+xdrive_p vdd 0 ib_drp vcm sine drv drv drive_p
+xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n
 c0 drv in 4.15p
-vdrvn drvn 0 {vdd/2}
-xarr vdd 0 vcm drvn in vdd vdd vdd vdd vdd vdd vdd vdd array
-cpd out 0 100f
+xarr vdd 0 vcm drv_n in vdd vdd vdd vdd vdd vdd vdd vdd array
+cpad_drv drv 0 2p
+cpad_sense in 0 2p
+xpeakdet vdd 0 ib_pd vcm out pd_drain pd_drain det peakdet
 
 * REFERENCE
 * vref is tied to vcm through the host's 1 kOhm and decoupled on chip as in the readout.

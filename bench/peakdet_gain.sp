@@ -1,28 +1,53 @@
 peak detector slope at 9.88 MHz
 
+.include ../spice/drive_p.spice
+.include ../spice/drive_n.spice
+
 * The two amplitudes are the TIA output at resonance for Rm of 41 and 37 kOhm,
-* so the slope is the one that the sensitivity sees.
-xlow vdd 0 ibias_low vcm in_low drain_low drain_low det_low peakdet
-xhigh vdd 0 ibias_high vcm in_high drain_high drain_high det_high peakdet
+* so the slope is the one that the sensitivity sees. One detector takes both in
+* turn, since the bias cell feeds one.
+.param amplitude=0.122 det_start=0.09
+
+xdut vdd 0 ib_pd vcm in drain drain det peakdet
+
+* BIAS
+* The bias cell's other outputs feed idle drivers and the TIA, as in the readout.
+xbias vdd 0 ib_drp ib_drn ib_tia ib_pd bias
+xdrive_p vdd 0 ib_drp vcm vcm drv drv drive_p
+xdrive_n vdd 0 ib_drn vcm vcm drv_n drv_n drive_n
+xtia vdd 0 ib_tia vcm sense tia_out tia_out tia
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-ibias_low ibias_low 0 20u
-ibias_high ibias_high 0 20u
 vcm_source vcm_source 0 {vdd/2}
 rcm vcm_source vcm 200
 
-* INPUTS THROUGH THE TIA'S OUTPUT RESISTANCE
-vin_low low_source 0 dc {vdd/2} sin({vdd/2} 0.122 9.88meg)
-rin_low low_source in_low 100
-vin_high high_source 0 dc {vdd/2} sin({vdd/2} 0.135 9.88meg)
-rin_high high_source in_high 100
+* INPUT THROUGH THE TIA'S OUTPUT RESISTANCE
+vin in_source 0 dc {vdd/2} sin({vdd/2} {amplitude} 9.88meg)
+rin in_source in 100
 
-.ic v(det_low)={vdd/2 + 0.09} v(det_high)={vdd/2 + 0.1}
-.save v(det_low) v(det_high)
-.tran 0.2n 6u 0 1n
-.meas tran det_low_average avg v(det_low) from=3.976u to=6u
-.meas tran det_high_average avg v(det_high) from=3.976u to=6u
-.meas tran gain param='(det_high_average - det_low_average) / 0.013'
-.meas tran offset_mv param='(det_low_average - vdd/2 - gain * 0.122) * 1e3'
+.ic v(det)={vdd/2 + det_start}
+
+.control
+save v(det) v(vdd)
+
+* 41 KOHM
+tran 0.2n 6u 0 1n
+meas tran det_low_average avg v(det) from=3.976u to=6u
+meas tran supply find v(vdd) at=1u
+set low = "$&det_low_average"
+set middle = "$&supply"
+
+* 37 KOHM
+alterparam amplitude=0.135
+alterparam det_start=0.1
+reset
+tran 0.2n 6u 0 1n
+meas tran det_high_average avg v(det) from=3.976u to=6u
+
+let gain = (det_high_average - $low)/0.013
+let offset_mv = ($low - $middle/2 - gain*0.122)*1e3
+echo "gain = $&gain"
+echo "offset_mv = $&offset_mv"
+.endc
 .end

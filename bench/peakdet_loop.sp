@@ -1,13 +1,22 @@
 peak detector tracking loop phase margin
 
-xdut vdd 0 ibias vcm in out fb det peakdet
+.include ../spice/drive_p.spice
+.include ../spice/drive_n.spice
+
+xdut vdd 0 ib_pd vcm in out fb det peakdet
+
+* BIAS
+* The bias cell's other outputs feed idle drivers and the TIA, as in the readout.
+xbias vdd 0 ib_drp ib_drn ib_tia ib_pd bias
+xdrive_p vdd 0 ib_drp vcm vcm drv drv drive_p
+xdrive_n vdd 0 ib_drn vcm vcm drv_n drv_n drive_n
+xtia vdd 0 ib_tia vcm sense tia_out tia_out tia
 
 * SUPPLIES AND INPUT
 * The input sits 0.1 V above vcm, so the pMOS carries the bleed current. The
 * second point adds a bench sink on det, so the pMOS carries 1.6 uA, its peak
 * charging current at 9.88 MHz.
 vdd vdd 0 {vdd}
-ibias ibias 0 20u
 vcm_source vcm_source 0 {vdd/2}
 rcm vcm_source vcm 200
 vin_source in_source 0 {vdd/2 + 0.1}

@@ -1,35 +1,50 @@
 TIA transimpedance with C0 of 6.0 pF and the whole array
 
+.include ../spice/drive_p.spice
+.include ../spice/drive_n.spice
+
 * SUPPLIES AND REFERENCES
 vsup vdd 0 {vdd}
+vtia_supply vdd vdd_tia 0
 vmid mid 0 {vdd/2}
 rcm mid vcm 300
 ccm vcm 0 100p
-ib ibias 0 20u
+
+* BIAS
+* The bias cell's other outputs feed idle drivers and the peak detector, as in the readout.
+xbias vdd 0 ib_drp ib_drn ib_tia ib_pd bias
 
 * DEVICE UNDER TEST
-xtia vdd 0 ibias vcm in out out tia
+vbias_tia ib_tia tia_bias 0
+xtia vdd_tia 0 tia_bias vcm in out out tia
 
 * INPUT LOAD
-vdrv drv 0 {vdd/2}
+* C0 and the array return to the drivers' outputs, and drv and the TIA input carry 2 pF of pad.
+vsine sine_source 0 {vdd/2}
+rsine sine_source sine 50
+xdrive_p vdd 0 ib_drp vcm sine drv drv drive_p
+xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n
 c0 drv in 6.0p
-vdrvn drvn 0 {vdd/2}
-xarr vdd 0 vcm drvn in vdd vdd vdd vdd vdd vdd vdd vdd array
+xarr vdd 0 vcm drv_n in vdd vdd vdd vdd vdd vdd vdd vdd array
+cpad_drv drv 0 2p
+cpad_sense in 0 2p
 
 * OUTPUT LOAD
 vref ref 0 {vdd/2}
 xcmp vdd 0 0 out ref cmp comparator
 xbuf cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
-cpd out 0 100f
+xpeakdet vdd 0 ib_pd vcm out pd_drain pd_drain det peakdet
 
 * TEST CURRENT
 iin 0 in dc 0 ac 1
 
 .control
-save v(out) i(vsup)
+save v(out) i(vtia_supply) i(vbias_tia)
 op
-let itia_ma = -i(vsup)*1000
+let itia_ma = i(vtia_supply)*1000
+let ibias_ua = -i(vbias_tia)*1e6
 echo "itia_ma = $&itia_ma"
+echo "ibias_ua = $&ibias_ua"
 
 ac lin 1 5e6 5e6
 let zt5_kohm = mag(v(out))/1000

@@ -1,30 +1,41 @@
 TIA loop phase margin with a Tian probe between out and fb
 
+.include ../spice/drive_p.spice
+.include ../spice/drive_n.spice
+
 * SUPPLIES AND REFERENCES
 vsup vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 rcm mid vcm 300
 ccm vcm 0 100p
-ib ibias 0 20u
+
+* BIAS
+* The bias cell's other outputs feed idle drivers and the peak detector, as in the readout.
+xbias vdd 0 ib_drp ib_drn ib_tia ib_pd bias
 
 * DEVICE UNDER TEST
-xtia vdd 0 ibias vcm in out fb tia
+xtia vdd 0 ib_tia vcm in out fb tia
 
 * PROBE
 vprobe out fb dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
 * INPUT LOAD
-vdrv drv 0 {vdd/2}
+* C0 and the array return to the drivers' outputs, and drv and the TIA input carry 2 pF of pad.
+vsine sine_source 0 {vdd/2}
+rsine sine_source sine 50
+xdrive_p vdd 0 ib_drp vcm sine drv drv drive_p
+xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n
 c0 drv in 6.0p
-vdrvn drvn 0 {vdd/2}
-xarr vdd 0 vcm drvn in vdd vdd vdd vdd vdd vdd vdd vdd array
+xarr vdd 0 vcm drv_n in vdd vdd vdd vdd vdd vdd vdd vdd array
+cpad_drv drv 0 2p
+cpad_sense in 0 2p
 
 * OUTPUT LOAD
 vref ref 0 {vdd/2}
 xcmp vdd 0 0 out ref cmp comparator
 xbuf cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
-cpd out 0 100f
+xpeakdet vdd 0 ib_pd vcm out pd_drain pd_drain det peakdet
 
 .control
 save v(out) i(vprobe)
