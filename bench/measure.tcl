@@ -88,6 +88,53 @@ proc measure::clocks {release done first_edge period} {
     return [expr {$last - $first + 1}]
 }
 
+# CLOCK PHASE
+
+# A number, or an error naming what it stands for.
+proc measure::number {value what} {
+    if {![string is double -strict $value] || [catch {expr {abs(double($value)) < Inf}} finite] || !$finite} {
+        error "$what '$value' is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+# Lag of a phasor behind a reference phasor, in degrees within (-180, 180].
+proc measure::lag {phasor reference} {
+    if {[llength $phasor] != 2 || [llength $reference] != 2} {
+        error "a phasor is a real and an imaginary part: got '$phasor' against '$reference'"
+    }
+    lassign [lmap value [concat $phasor $reference] {number $value "phasor part"}] re im ref_re ref_im
+    if {($re == 0.0 && $im == 0.0) || ($ref_re == 0.0 && $ref_im == 0.0)} {
+        error "a phasor of zero has no phase"
+    }
+    set degrees [expr {(atan2($ref_im, $ref_re) - atan2($im, $re)) * 180.0 / acos(-1)}]
+    while {$degrees > 180.0} {
+        set degrees [expr {$degrees - 360.0}]
+    }
+    while {$degrees <= -180.0} {
+        set degrees [expr {$degrees + 360.0}]
+    }
+    return $degrees
+}
+
+# Delay of the comparator clock after the sine's rising zero crossing for a
+# list of lags in degrees along the path, within one period.
+proc measure::clock_delay {lags period} {
+    if {[llength $lags] == 0} {
+        error "no lags to add up"
+    }
+    set total 0.0
+    foreach lag $lags {
+        set lag [number $lag lag]
+        if {abs($lag) >= 180.0} {
+            error "a lag of $lag degrees is outside -180 to 180"
+        }
+        set total [expr {$total + $lag}]
+    }
+    set angle [expr {fmod($total + 720.0, 360.0)}]
+    return [expr {$angle / 360.0 * [number $period period]}]
+}
+
 # Delay of the comparator clock after the sine's rising zero crossing, so that
 # it samples the peak of the TIA's response to a larger array. The response
 # phasor is taken against an AC source of phase 0 (a cosine), and the bench
@@ -99,6 +146,69 @@ proc measure::sample_delay {response_re response_im period} {
     set phase [expr {atan2($response_im, $response_re) * 180.0 / acos(-1)}]
     set angle [expr {fmod(90.0 - $phase + 720.0, 360.0)}]
     return [expr {$angle / 360.0 * $period}]
+}
+
+# STATIC BALANCE
+
+# Comparator input at a time after the sine's rising zero crossing, from its
+# DC level and its phasor against the AC source. The source has phase 0 (a
+# cosine) and the bench sine is A sin(wt), so the sample is
+# dc + A Re(H exp(j(wt - 90 deg))).
+proc measure::sample_level {dc phasor amplitude time period} {
+    if {[llength $phasor] != 2} {
+        error "a phasor is a real and an imaginary part: got '$phasor'"
+    }
+    lassign $phasor re im
+    set re [number $re "phasor part"]
+    set im [number $im "phasor part"]
+    set angle [expr {2.0 * acos(-1) * [number $time time] / [number $period period] - acos(-1) / 2.0}]
+    return [expr {[number $dc "DC level"] + [number $amplitude amplitude] * ($re * cos($angle) - $im * sin($angle))}]
+}
+
+# Successive approximation over the sampled levels at its trial codes, given
+# in trial order as {code level}. A level above zero clears the trial bit.
+# Returns the code that the search reaches and the balance, the fractional
+# code where the level crosses zero between that code and the next. Inside the
+# range both codes are among the trials, and at either end the balance is
+# extrapolated from the two end codes.
+proc measure::balance {trials bits} {
+    if {[llength $trials] != $bits} {
+        error "expected $bits trials, got [llength $trials]"
+    }
+    set code 0
+    set index 0
+    foreach trial $trials {
+        if {[llength $trial] != 2} {
+            error "trial '$trial' is not a code and a level"
+        }
+        lassign $trial tried level
+        set expected [expr {$code + (1 << ($bits - 1 - $index))}]
+        if {$tried != $expected} {
+            error "trial [expr {$index + 1}] is at code $tried where the search tries $expected"
+        }
+        set levels($tried) [number $level "level at code $tried"]
+        if {$levels($tried) <= 0.0} {
+            set code $tried
+        }
+        incr index
+    }
+
+    set top [expr {(1 << $bits) - 1}]
+    set low [expr {$code == 0 ? 1 : ($code == $top ? $top - 1 : $code)}]
+    set high [expr {$low + 1}]
+    set rise [expr {$levels($high) - $levels($low)}]
+    if {$rise <= 0.0} {
+        error "the level does not rise from code $low to $high"
+    }
+    return [dict create code $code balance [expr {$low - $levels($low) / $rise}]]
+}
+
+# Steps by which a search's code misses the floor of the balance, 0 when the
+# code is the floor.
+proc measure::search_error {code balance} {
+    set code [number $code code]
+    set balance [number $balance balance]
+    return [expr {max(0.0, $code - $balance, $balance - ($code + 1.0))}]
 }
 
 # RESIDUAL

@@ -9,6 +9,7 @@ namespace eval readout {
     variable lm 30.9e-3
     variable cm 8.4e-15
     variable reference 1e-12                ;# residual ratio capacitor
+    variable pad 2e-12                      ;# pad and ESD on drv and sense, off chip
     variable release 1.0e-6                 ;# reset release after the analog settles
     variable search_clocks 34
 }
@@ -53,6 +54,7 @@ proc readout::fixture {c0 frequency args} {
     variable rm
     variable lm
     variable cm
+    variable pad
     array set option [list -offset 0 -phase 0 -rm $rm]
     array set option $args
     set lines [list \
@@ -64,7 +66,9 @@ proc readout::fixture {c0 frequency args} {
         "rref vref_source vref 1k" \
         "vsine sine_source 0 dc {vdd/2} ac 1 sin({vdd/2} $amplitude $frequency 0 0 $option(-phase))" \
         "rsine sine_source sine 50 noisy=0" \
-        "c0 drv sense $c0"]
+        "c0 drv sense $c0" \
+        "cpad_drv drv 0 $pad" \
+        "cpad_sense sense 0 $pad"]
     if {$option(-rm) > 0} {
         lappend lines \
             "rmotional drv m1 $option(-rm) noisy=0" \
@@ -128,60 +132,107 @@ proc readout::check_log {name output log} {
     }
 }
 
+# BLOCK DECKS
+# A block bench's own deck, run at this corner through the header and netlist.
+# Its includes of spice/ are made absolute, since the run is in the bench folder.
+proc readout::block_deck {name} {
+    variable root
+    set path [file join $root bench $name.sp]
+    set handle [open $path]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        regsub {^\.include\s+\.\./(\S+)\s*$} $line ".include \"$root/\\1\"" line
+        lappend body $line
+    }
+    return [join [list [lindex $lines 0] \
+        ".include \"[setting SIGNOFF_HEADER]\"" \
+        ".include \"[setting SIGNOFF_NETLIST]\"" \
+        {*}$body] \n]
+}
+
 # CLOCK PHASE
-# Delay of the comparator clock after the sine's rising zero crossing: the
-# peak of the response to the array at the comparator's filtered input, from
-# two AC points at 5 MHz (codes 0 and 127) with the whole readout at this
-# corner. It holds the TIA's lag and the comparator's input filter; the clock
-# buffers' 0.1 to 0.2 ns are left in.
+# The clock rises at the sine's rising zero crossing plus three lags at 5 MHz,
+# each at this corner: drive_p from the sine to drv with its real load, the TIA
+# beyond its inversion from its block bench, and the comparator's input filter.
+# The lag of the whole readout's response to the array, from codes 0 and 127,
+# is returned as a cross-check. The clock buffers' 0.1 to 0.2 ns are left in.
 proc readout::clock_delay {c0} {
     variable period
     set frequency [expr {1.0 / $period}]
     set supply [setting SIGNOFF_VDD]
+    set filtered xdut.xcomparator.inp_f
     set text [join [list [head "clock phase at 5 MHz"] \
         [fixture $c0 $frequency] [bits 0 0] "vclock clk 0 0" \
         ".control" \
         "ac lin 1 $frequency $frequency" \
-        "let low_re = real(v(xdut.xcomparator.inp_f))" \
-        "let low_im = imag(v(xdut.xcomparator.inp_f))" \
-        "print low_re low_im" \
+        "let sine_re = real(v(sine_source))" \
+        "let sine_im = imag(v(sine_source))" \
+        "let drv_re = real(v(drv))" \
+        "let drv_im = imag(v(drv))" \
+        "let low_out_re = real(v(xdut.tia_out))" \
+        "let low_out_im = imag(v(xdut.tia_out))" \
+        "let low_re = real(v($filtered))" \
+        "let low_im = imag(v($filtered))" \
+        "print sine_re sine_im drv_re drv_im low_out_re low_out_im low_re low_im" \
         [join [lmap bit {0 1 2 3 4 5 6} {string cat "alter vb$bit dc=" $supply}] \n] \
         "ac lin 1 $frequency $frequency" \
-        "let high_re = real(v(xdut.xcomparator.inp_f))" \
-        "let high_im = imag(v(xdut.xcomparator.inp_f))" \
-        "print high_re high_im" \
+        "let high_out_re = real(v(xdut.tia_out))" \
+        "let high_out_im = imag(v(xdut.tia_out))" \
+        "let high_re = real(v($filtered))" \
+        "let high_im = imag(v($filtered))" \
+        "print high_out_re high_out_im high_re high_im" \
         ".endc"] \n]
-    lassign [measure::pick [simulate clock_phase $text] low_re low_im high_re high_im] low_re low_im high_re high_im
-    return [measure::sample_delay [expr {$high_re - $low_re}] [expr {$high_im - $low_im}] $period]
+    set names {sine_re sine_im drv_re drv_im low_out_re low_out_im low_re low_im high_out_re high_out_im high_re high_im}
+    lassign [measure::pick [simulate clock_phase $text] {*}$names] {*}$names
+    set tia [lindex [measure::pick [simulate tia_block [block_deck tia]] lag5_deg] 0]
+
+    set response [list [expr {$high_re - $low_re}] [expr {$high_im - $low_im}]]
+    set output [list [expr {$high_out_re - $low_out_re}] [expr {$high_out_im - $low_out_im}]]
+    set drive [measure::lag [list $drv_re $drv_im] [list $sine_re $sine_im]]
+    set filter [measure::lag $response $output]
+    set whole [measure::sample_delay {*}$response $period]
+    return [dict create \
+        delay [measure::clock_delay [list $drive $tia $filter] $period] \
+        drive_lag $drive tia_lag $tia filter_lag $filter \
+        readout_lag [expr {$whole / $period * 360.0}]]
+}
+
+proc readout::report_clock {parts} {
+    report clock_delay_ns [expr {[dict get $parts delay] * 1e9}]
+    report drive_lag_deg [dict get $parts drive_lag]
+    report tia_lag_deg [dict get $parts tia_lag]
+    report filter_lag_deg [dict get $parts filter_lag]
+    report readout_lag_deg [dict get $parts readout_lag]
 }
 
 # CALIBRATION
-# One calibration transient on transistors with the logic under d_cosim.
-# Returns a dict of code, done, sat, clocks and the TIA output's extremes.
-proc readout::calibrate {name c0 delay offset} {
-    variable root
+# Reset is released midway between a rising and a falling clock edge.
+proc readout::release_time {delay} {
     variable period
     variable release
-    variable search_clocks
-    set folder [setting SIGNOFF_DIR]
-    set supply [setting SIGNOFF_VDD]
+    return [expr {$delay + $release + $period / 4.0}]
+}
 
-    # Icarus is given a local link, since ngspice lowers the case of sim_args.
-    set compiled [file join $root build rtl sar_cosim.vvp]
-    if {![file exists $compiled]} {
-        error "$compiled is missing: run make rtl"
-    }
-    file delete [file join $folder sar_cosim.vvp]
-    file link -symbolic [file join $folder sar_cosim.vvp] $compiled
+# The logic loads Icarus's image from a local link, because ngspice lowers
+# the case of sim_args.
+proc readout::calibration_deck {name c0 delay offset} {
+    variable root
+    variable period
+    variable search_clocks
+    set supply [setting SIGNOFF_VDD]
     set handle [open [file join $root spice sar_logic.spice]]
     set logic [string map [list {$ROOT/build/rtl/sar_cosim.vvp} ./sar_cosim.vvp] [read $handle]]
     close $handle
 
-    # The release falls midway between a rising and a falling clock edge.
-    set start [expr {$delay + $release + $period / 4.0}]
+    set start [release_time $delay]
     set stop [expr {$start + ($search_clocks + 2) * $period}]
     set high [expr {$period / 2.0 - 0.2e-9}]
-    set text [join [list [head "calibration $name"] $logic \
+    return [join [list [head "calibration $name"] $logic \
         [fixture $c0 [expr {1.0 / $period}] -offset $offset] \
         "vclock_source clock_source 0 pulse($supply 0 $delay 0.2n 0.2n $high $period)" \
         "xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2" \
@@ -193,15 +244,139 @@ proc readout::calibrate {name c0 delay offset} {
         ".meas tran tia_max max v(xdut.tia_out) from=$start to=$stop" \
         ".meas tran tia_min min v(xdut.tia_out) from=$start to=$stop" \
         [join [lmap signal {b0 b1 b2 b3 b4 b5 b6 sat} {string cat ".meas tran level_$signal find v($signal) at=[expr {$stop - 2e-9}]"}] \n]] \n]
-    set found [simulate $name $text]
+}
+
+# One calibration transient on transistors with the logic under d_cosim.
+# Returns a dict of code, done, sat, clocks and the TIA output's extremes.
+proc readout::calibrate {name c0 delay offset} {
+    variable root
+    variable period
+    set folder [setting SIGNOFF_DIR]
+    set supply [setting SIGNOFF_VDD]
+
+    set compiled [file join $root build rtl sar_cosim.vvp]
+    if {![file exists $compiled]} {
+        error "$compiled is missing: run make rtl"
+    }
+    file delete [file join $folder sar_cosim.vvp]
+    file link -symbolic [file join $folder sar_cosim.vvp] $compiled
+
+    set found [simulate $name [calibration_deck $name $c0 $delay $offset]]
     set levels [measure::pick $found level_b0 level_b1 level_b2 level_b3 level_b4 level_b5 level_b6]
     lassign [measure::pick $found t_done level_sat tia_max tia_min] done sat_level tia_max tia_min
     # the clock rises at the inverter output just after the source's falling edge
     return [dict create \
         code [measure::code $levels $supply] \
         sat [measure::bit $sat_level $supply] \
-        clocks [measure::clocks $start $done $delay $period] \
+        clocks [measure::clocks [release_time $delay] $done $delay $period] \
         tia_max $tia_max tia_min $tia_min]
+}
+
+# STATIC BALANCE
+# The same search on the linear circuit, with done low as while searching. At
+# each trial code an operating point and an AC point at 5 MHz give the
+# comparator's filtered input at the clock instant, and a level above zero
+# clears the trial bit. The deck decides, so that one run covers the search,
+# and the bench repeats every decision from the printed values.
+proc readout::static_balance {c0 delay} {
+    variable period
+    variable amplitude
+    set frequency [expr {1.0 / $period}]
+    set supply [setting SIGNOFF_VDD]
+    set positive v(xdut.xcomparator.inp_f)
+    set negative v(xdut.xcomparator.inn_f)
+
+    # The level is linear in the phasor, so the deck takes its two weights.
+    # Vectors do not carry over from one analysis to the next, so the loop
+    # keeps its state in variables.
+    set weight_re [measure::sample_level 0.0 {1.0 0.0} $amplitude $delay $period]
+    set weight_im [measure::sample_level 0.0 {0.0 1.0} $amplitude $delay $period]
+    set levels {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend levels \
+            "  let level = $supply * (floor(\$trial_code / [expr {1 << $bit}]) - 2 * floor(\$trial_code / [expr {2 << $bit}]))" \
+            "  alter vb$bit dc = \$&level"
+    }
+    set text [join [list [head "static balance at 5 MHz"] \
+        [fixture $c0 $frequency] [bits 64 0] "vclock clk 0 0" \
+        ".control" \
+        "set code = 0" \
+        "set weight = 64" \
+        "set index = 1" \
+        "repeat 7" \
+        "  let trial = \$code + \$weight" \
+        "  set trial_code = \"\$&trial\"" \
+        {*}$levels \
+        "  op" \
+        "  let dc = $positive - $negative" \
+        "  set dc_level = \"\$&dc\"" \
+        "  ac lin 1 $frequency $frequency" \
+        "  let re = real($positive - $negative)" \
+        "  let im = imag($positive - $negative)" \
+        "  let sampled = \$dc_level + $weight_re * re + $weight_im * im" \
+        "  echo \"trial\$index = \$trial_code\"" \
+        "  echo \"dc\$index = \$dc_level\"" \
+        "  echo \"re\$index = \$&re\"" \
+        "  echo \"im\$index = \$&im\"" \
+        "  if sampled <= 0" \
+        "    set code = \"\$trial_code\"" \
+        "  end" \
+        "  let next = \$weight / 2" \
+        "  set weight = \"\$&next\"" \
+        "  let next = \$index + 1" \
+        "  set index = \"\$&next\"" \
+        "end" \
+        ".endc"] \n]
+    set found [simulate static_balance $text]
+    set trials {}
+    for {set index 1} {$index <= 7} {incr index} {
+        lassign [measure::pick $found trial$index dc$index re$index im$index] trial dc re im
+        lappend trials [list [expr {int(round($trial))}] \
+            [measure::sample_level $dc [list $re $im] $amplitude $delay $period]]
+    }
+    return [measure::balance $trials 7]
+}
+
+# DETECTOR
+# det averaged over the last 20 periods of a 3 us run at 9.88 MHz at a code.
+# An AC run first gives the Cm voltage, the sine's phase then starts the
+# motional current at zero, and .ic sets Cm and the hold capacitor, so the
+# run needs no ring-up.
+proc readout::detector {c0 rm code} {
+    variable measure_frequency
+    variable cm
+    variable amplitude
+    set f $measure_frequency
+    set omega [expr {2.0 * acos(-1) * $f}]
+    set stop 3e-6
+    set window [expr {$stop - 20.0 / $f}]
+
+    # STEADY STATE OF THE MOTIONAL BRANCH
+    set text [join [list [head "motional phasors at $rm ohm"] \
+        [fixture $c0 $f -rm $rm] [bits $code] "vclock clk 0 0" \
+        ".control" \
+        "ac lin 1 $f $f" \
+        "let cm_re = real(v(m1) - v(m2))" \
+        "let cm_im = imag(v(m1) - v(m2))" \
+        "let tia_mag = abs(v(xdut.tia_out))" \
+        "print cm_re cm_im tia_mag" \
+        ".endc"] \n]
+    lassign [measure::pick [simulate phasors_$rm $text] cm_re cm_im tia_mag] cm_re cm_im tia_mag
+    set current_re [expr {-$omega * $cm * $cm_im}]
+    set current_im [expr {$omega * $cm * $cm_re}]
+    lassign [measure::steady_start $current_re $current_im $cm_re $cm_im $amplitude] phase voltage
+
+    # DETECTOR OUTPUT
+    # Ch starts a little under the expected peak, since the detector charges
+    # fast and bleeds slowly.
+    set det_start [expr {0.8 * $amplitude * $tia_mag}]
+    set text [join [list [head "detector at $rm ohm"] \
+        [fixture $c0 $f -rm $rm -phase $phase] [bits $code] "vclock clk 0 0" \
+        ".ic v(m1)={vdd/2 + $voltage} v(det)={vdd/2 + $det_start}" \
+        ".save v(det)" \
+        ".tran 0.2n $stop 0 1n" \
+        ".meas tran det_average avg v(det) from=$window to=$stop"] \n]
+    return [lindex [measure::pick [simulate detector_$rm $text] det_average] 0]
 }
 
 # RESIDUAL

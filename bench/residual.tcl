@@ -2,8 +2,9 @@ source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
 readout::main {
     set c0 [readout::capacitance SIGNOFF_C0]
-    set delay [readout::clock_delay $c0]
-    readout::report clock_delay_ns [expr {$delay * 1e9}]
+    set clock [readout::clock_delay $c0]
+    set delay [dict get $clock delay]
+    readout::report_clock $clock
 
     # The offset row's bound, 10 mV, is added at vref with each sign.
     foreach {sign offset} {plus 0.010 minus -0.010} {

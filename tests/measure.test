@@ -140,6 +140,137 @@ test delay-flat {no response is an error} -body {
     measure::sample_delay 0.0 0.0 200e-9
 } -returnCodes error -match glob -result {*does not move*}
 
+# CLOCK PHASE
+proc phasor {degrees {magnitude 1.0}} {
+    set angle [expr {$degrees * acos(-1) / 180.0}]
+    list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]
+}
+
+test lag-known {a phasor at -30 degrees lags its reference by 30} -body {
+    near [measure::lag [phasor -30 0.7] [phasor 0 2.0]] 30.0 1e-9
+} -result 1
+
+test lag-order {the reference taken as the phasor gives a lead} -body {
+    near [measure::lag [phasor 0 2.0] [phasor -30 0.7]] -30.0 1e-9
+} -result 1
+
+test lag-wrap {a lag across the negative real axis stays within 180} -body {
+    near [measure::lag [phasor -170] [phasor 170]] -20.0 1e-9
+} -result 1
+
+test lag-zero {a zero phasor is an error} -body {
+    measure::lag {0.0 0.0} {1.0 0.0}
+} -returnCodes error -match glob -result {*no phase*}
+
+test lag-garbled {a garbled phasor part is an error} -body {
+    measure::lag {0.5 abc} {1.0 0.0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test clock-delay-sum {lags of 2, 37 and 4 degrees delay a 200 ns clock by 43/360 of it} -body {
+    near [measure::clock_delay {2.0 37.0 4.0} 200e-9] [expr {200e-9 * 43.0 / 360.0}] 1e-15
+} -result 1
+
+test clock-delay-lead {a lead takes its part off the delay} -body {
+    near [measure::clock_delay {-2.0 37.0 4.0} 200e-9] [expr {200e-9 * 39.0 / 360.0}] 1e-15
+} -result 1
+
+test clock-delay-wrap {a net lead wraps into the period} -body {
+    near [measure::clock_delay {-10.0 4.0} 200e-9] [expr {200e-9 * 354.0 / 360.0}] 1e-15
+} -result 1
+
+test clock-delay-garbled {a garbled lag is an error} -body {
+    measure::clock_delay {2.0 3x7 4.0} 200e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test clock-delay-nan {a lag printed as nan is an error} -body {
+    measure::clock_delay {2.0 nan 4.0} 200e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test clock-delay-empty {no lags is an error} -body {
+    measure::clock_delay {} 200e-9
+} -returnCodes error -match glob -result {*no lags*}
+
+test clock-delay-range {a lag beyond half a period is an error} -body {
+    measure::clock_delay {2.0 200.0} 200e-9
+} -returnCodes error -match glob -result {*outside*}
+
+# STATIC BALANCE
+test sample-in-phase {a unit path gives the sine itself: 0 at the crossing, A a quarter period on} -body {
+    list [near [measure::sample_level 0.1 {1.0 0.0} 0.5 0.0 200e-9] 0.1 1e-12] \
+         [near [measure::sample_level 0.1 {1.0 0.0} 0.5 50e-9 200e-9] 0.6 1e-12]
+} -result {1 1}
+
+test sample-quadrature {a response of +j peaks at the rising zero crossing} -body {
+    list [near [measure::sample_level 0.0 {0.0 1.0} 0.5 0.0 200e-9] 0.5 1e-12] \
+         [near [measure::sample_level 0.0 {0.0 1.0} 0.5 100e-9 200e-9] -0.5 1e-12]
+} -result {1 1}
+
+test sample-missing {a phasor with one part is an error} -body {
+    measure::sample_level 0.0 {0.3} 0.5 0.0 200e-9
+} -returnCodes error -match glob -result {*real and an imaginary*}
+
+test sample-garbled {a garbled DC level is an error} -body {
+    measure::sample_level 1.2.3 {0.3 0.1} 0.5 0.0 200e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+# Trials of a search on a level that rises by 8 mV a code and crosses zero at
+# the balance.
+proc linear_trials {codes balance} {
+    lmap code $codes {list $code [expr {($code - $balance) * 0.008}]}
+}
+
+test balance-last-kept {the search ends on 44 with 45 tried last, balance 44.3} -body {
+    set found [measure::balance [linear_trials {64 32 48 40 44 46 45} 44.3] 7]
+    list [dict get $found code] [near [dict get $found balance] 44.3 1e-9]
+} -result {44 1}
+
+test balance-last-cleared {the search ends on 45 with 46 tried before it, balance 45.6} -body {
+    set found [measure::balance [linear_trials {64 32 48 40 44 46 45} 45.6] 7]
+    list [dict get $found code] [near [dict get $found balance] 45.6 1e-9]
+} -result {45 1}
+
+test balance-bottom {a balance under the range is extrapolated from codes 1 and 2} -body {
+    set found [measure::balance [linear_trials {64 32 16 8 4 2 1} -0.5] 7]
+    list [dict get $found code] [near [dict get $found balance] -0.5 1e-9]
+} -result {0 1}
+
+test balance-top {a balance over the range is extrapolated from codes 126 and 127} -body {
+    set found [measure::balance [linear_trials {64 96 112 120 124 126 127} 128.4] 7]
+    list [dict get $found code] [near [dict get $found balance] 128.4 1e-9]
+} -result {127 1}
+
+test balance-sequence {a trial that the search would not make is an error} -body {
+    measure::balance [linear_trials {64 32 48 40 44 46 47} 44.3] 7
+} -returnCodes error -match glob -result {*trial 7 is at code 47 where the search tries 45*}
+
+test balance-missing {six trials are an error} -body {
+    measure::balance [linear_trials {64 32 48 40 44 46} 44.3] 7
+} -returnCodes error -match glob -result {*expected 7 trials, got 6*}
+
+test balance-garbled {a garbled level is an error} -body {
+    measure::balance {{64 0.1} {32 -0.1} {48 x} {40 -0.03} {44 -0.002} {46 0.01} {45 0.005}} 7
+} -returnCodes error -match glob -result {*not a number*}
+
+test balance-falling {a level that falls at the top of the range cannot be extrapolated} -body {
+    measure::balance {{64 -0.5} {96 -0.3} {112 -0.2} {120 -0.1} {124 -0.05} {126 -0.01} {127 -0.02}} 7
+} -returnCodes error -match glob -result {*does not rise from code 126 to 127*}
+
+test search-error-floor {a code at the floor of the balance is no error} -body {
+    near [measure::search_error 44 44.3] 0.0 1e-12
+} -result 1
+
+test search-error-above {a code 1.7 steps over the balance} -body {
+    near [measure::search_error 46 44.3] 1.7 1e-9
+} -result 1
+
+test search-error-below {a code whose next step is 1.3 under the balance} -body {
+    near [measure::search_error 42 44.3] 1.3 1e-9
+} -result 1
+
+test search-error-missing {a missing balance is an error} -body {
+    measure::search_error 44 {}
+} -returnCodes error -match glob -result {*not a number*}
+
 # SENSITIVITY
 test sensitivity-known {10 mV over 4 kOhm is 2.5 mV/kOhm} -body {
     near [measure::sensitivity 1.100 1.090 37e3 41e3] 2.5 1e-9

@@ -19,6 +19,17 @@ test simulate-clean {a clean deck returns its value} -body {
     expr {abs([dict get $found middle] - 0.5) < 1e-6}
 } -result 1
 
+# SINE PHASE
+# An RC of 45 degrees at 5 MHz: the transient at the sine's rising zero
+# crossing and a quarter period later must match the AC phasor's projection.
+test simulate-sine-phase {the sampled level from the AC phasor matches the transient} -body {
+    set found [run_deck sine_phase]
+    set phasor [measure::pick $found out_re out_im]
+    list [expr {abs([measure::sample_level 0.0 $phasor 0.5 0.0 200e-9] - [dict get $found at_crossing]) < 2e-3}] \
+         [expr {abs([measure::sample_level 0.0 $phasor 0.5 50e-9 200e-9] - [dict get $found at_quarter]) < 2e-3}] \
+         [expr {[dict get $found at_crossing] < -0.1}]
+} -result {1 1 1}
+
 # ERRORS THAT VOID A RUN
 test simulate-bad-alter {an alter of a missing device stops the bench} -body {
     run_deck bad_alter
