@@ -29,7 +29,7 @@ cal:
 	@if [ -z "$(filter $(CORNER),$(CORNERS))" ] || [ "$(words $(CORNER))" != 1 ]; then \
 		echo "make cal: unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; fi
 	@$(MAKE) --no-print-directory all
-	signoff sim signoff/readout.toml cal --corner $(CORNER) --at c0=$(C0) --out build/cal/$(CORNER)
+	signoff sim -j 1 signoff/readout.toml cal --corner $(CORNER) --samples 0 --at c0=$(C0) --out build/cal/$(CORNER)
 
 # SWEEPS OUTSIDE CI
 # crossings runs the short benches and the calibration at the range crossings,

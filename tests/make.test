@@ -20,13 +20,13 @@ test cal-garbled-c0 {a garbled C0 stops with a clear error} -body {
 } -result 1
 
 # IN RANGE
-# The search ends at 45 on the schematic array. The drawn array will move it
-# by a step or two, so the code is held within 43 to 47.
-test cal-in-range {a calibration at tt with C0 of 4.15 pF ends near code 45 with sat clear} -body {
+# The search ends at 43 on the extracted array, and a step either way is
+# allowed for changes in the drivers.
+test cal-in-range {a calibration at tt with C0 of 4.15 pF ends near code 43 with sat clear} -body {
     lassign [make_cal C0=4.15p CORNER=tt] code output
     set line [lsearch -inline -regexp [split $output \n] {^cal tt c0=4\.15p: }]
     list $code [regexp {\mcode=(\d+)\M} $line -> found] \
-         [expr {[info exists found] && $found >= 43 && $found <= 47}] [regexp {\msat=0\M} $line]
+         [expr {[info exists found] && $found >= 41 && $found <= 45}] [regexp {\msat=0\M} $line]
 } -result {0 1 1 1}
 
 # OUT OF RANGE
