@@ -20,8 +20,8 @@ test cal-garbled-c0 {a garbled C0 stops with a clear error} -body {
 } -result 1
 
 # IN RANGE
-# The search ends at 43 on the extracted array, and a step either way is
-# allowed for changes in the drivers.
+# The search ends at 43 on the extracted array, and two steps either way
+# are allowed for changes in the drivers.
 test cal-in-range {a calibration at tt with C0 of 4.15 pF ends near code 43 with sat clear} -body {
     lassign [make_cal C0=4.15p CORNER=tt] code output
     set line [lsearch -inline -regexp [split $output \n] {^cal tt c0=4\.15p: }]
