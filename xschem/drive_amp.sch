@@ -88,11 +88,13 @@ spiceprefix=X
 C {lab_pin.sym} 420 -170 2 0 {name=l9 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 -230 2 0 {name=l10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=l11 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 420 -200 2 0 {name=l12 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 420 -200 2 0 {name=l12 sig_type=std_logic lab=wb}
 T {lvt pair, 520 um near weak
 inversion: gm 4.4 mS sets the input
-noise, and the Vsg of the first cut
-keeps the range at vcm - 0.25 V} 460 -160 0 0 0.15 0.15 {}
+noise. The well sits on wb, so the
+body effect raises Vsg when the tail
+falls at ff hot and lowers it near
+the top of the swing at ss cold} 460 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M2
 W=5
 L=0.35
@@ -110,13 +112,13 @@ spiceprefix=X
 C {lab_pin.sym} 1020 -170 2 0 {name=l13 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1020 -230 2 0 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 -200 0 0 {name=l15 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1020 -200 2 0 {name=l16 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1020 -200 2 0 {name=l16 sig_type=std_logic lab=wb}
 T {matches M1} 1060 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3
 W=6
 L=4
 nf=1
-mult=20
+mult=48
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -132,13 +134,15 @@ C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {mirror load, L = 4 avoids the 1.6x
 thermal noise the models give at
-L = 2, W/L puts d1 at x1 to null
-the systematic offset} 460 40 0 0 0.15 0.15 {}
+L = 2, W/L of 72 keeps d1 below
+0.68 V at ff, 1.62 V, 85 C with 1.5x
+bias current, so M1 stays saturated
+at the bottom of the swing} 460 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M4
 W=6
 L=4
 nf=1
-mult=20
+mult=48
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -170,12 +174,14 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1820 -370 2 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 -430 2 0 {name=l26 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 -400 0 0 {name=l27 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1780 -400 0 0 {name=l27 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1820 -400 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {output source, 56 x MB = 1.12 mA,
-twice the peak that the 1 kOhm
-network and the array draw at 0.53 V} 1860 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M6
+T {output pMOS, 56 x MB = 1.12 mA at
+rest, twice the peak that the 1 kOhm
+network and the array draw at 0.53 V;
+driven from x1 through CAB, so it
+pushes while M6 pulls} 1860 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6
 W=5
 L=0.15
 nf=1
@@ -186,34 +192,92 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 -30 2 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 30 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l31 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1820 0 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {scaled with M7 so that x1 stays at
-d1, gm near 16 mS at ss keeps the
-output pole above the crossover} 1860 40 0 0 0.15 0.15 {}
+T {lvt puts x1 near 0.65 V, below d1,
+so M2 keeps 0.4 V across it as its
+source follows the input; gm near
+16 mS at ss with M7 keeps the output
+pole above the crossover} 1860 40 0 0 0.15 0.15 {}
 T {COMPENSATION} 2400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -200 0 0 {name=RZ
 W=1.41
-L=3
+L=2.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2600 -230 2 0 {name=l33 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2600 -170 2 0 {name=l34 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2580 -200 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {about 0.97 kOhm, puts the Miller
+T {about 0.8 kOhm, puts the Miller
 zero in the left half plane near
-the loop crossing} 2640 -160 0 0 0.15 0.15 {}
+the loop crossing, with 66 deg or
+more for both drivers and the pads} 2640 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 2 0 {name=l36 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2600 30 2 0 {name=l37 sig_type=std_logic lab=out}
 T {1.94 pF, scaled with the pair gm
 for a GBW of 230 MHz at ss} 2640 40 0 0 0.15 0.15 {}
+T {CLASS AB} 2400 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 400 0 0 {name=CAB model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 370 2 0 {name=l49 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2600 430 2 0 {name=l50 sig_type=std_logic lab=pgate}
+T {1.5 pF couples x1 to the M7 gate,
+about 0.4 of the M7 gate and Miller
+capacitance, which balances the
+gm of M7 against M6 and takes the
+even harmonic of the output stage
+down by four} 2640 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 400 0 0 {name=RAB
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3000 370 2 0 {name=l51 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3000 430 2 0 {name=l52 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2980 400 0 0 {name=l53 sig_type=std_logic lab=vss}
+T {about 190 kOhm, sets the M7 gate
+at pbias; with CAB and the gate
+capacitance the corner is near
+0.2 MHz} 3040 440 0 0 0.15 0.15 {}
+T {WELL BIAS} 400 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RWT
+W=0.35
+L=32
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 370 2 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 430 2 0 {name=l55 sig_type=std_logic lab=wb}
+C {lab_pin.sym} 580 400 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=RWB
+W=0.35
+L=183
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1000 370 2 0 {name=l57 sig_type=std_logic lab=wb}
+C {lab_pin.sym} 1000 430 2 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 400 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {wb at 0.85 vdd, 8 uA. The pair's
+sources run from 0.85 V to 1.55 V,
+so the well is reverse biased by up
+to 0.5 V at the bottom of the swing
+and forward biased by 0.2 V at most
+at the top, where the junction
+current stays in the pA range} 640 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CWB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 370 2 0 {name=l60 sig_type=std_logic lab=wb}
+C {lab_pin.sym} 1400 430 2 0 {name=l61 sig_type=std_logic lab=vdd}
+T {3.2 pF holds wb against the tail
+swing coupled through the pair's
+junctions} 1440 440 0 0 0.15 0.15 {}
 T {WIRE LOADS} 3200 -500 0 0 0.3 0.3 {}
 C {capa.sym} 3400 -200 0 0 {name=cwire_out
 m=1
