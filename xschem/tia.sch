@@ -32,9 +32,9 @@ C {lab_pin.sym} 20 -370 2 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -400 2 0 {name=l4 sig_type=std_logic lab=vdd}
 T {diode for the 20 uA sink on ibias, unit of both mirrors} 70 -380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=MT
-W=300
+W=600
 L=0.5
-nf=60
+nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,15 +46,15 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -280 2 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 -250 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 -250 0 0 {name=l6 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -220 2 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -250 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {30 units, 600 uA tail} 70 -230 0 0 0.15 0.15 {}
+T {60 units, 1.2 mA tail. Twice the first cut's current halves the noise of the pair and the mirror at the input} 70 -230 0 0 0.15 0.15 {}
 T {INPUT PAIR AND LOAD} 380 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M1
-W=300
+W=600
 L=0.35
-nf=60
+nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,11 +69,11 @@ C {lab_pin.sym} 420 -430 2 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 -370 2 0 {name=l11 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 -400 2 0 {name=l12 sig_type=std_logic lab=tail}
-T {300 uA near weak inversion for gm at low noise, lvt for headroom at ss_cold} 470 -380 0 0 0.15 0.15 {}
+T {600 uA near weak inversion for gm at low noise, lvt for headroom at ss_cold} 470 -380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=M2
-W=300
+W=600
 L=0.35
-nf=60
+nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,9 +90,9 @@ C {lab_pin.sym} 420 -220 2 0 {name=l15 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 420 -250 2 0 {name=l16 sig_type=std_logic lab=tail}
 T {matches M1} 470 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M3
-W=30
+W=60
 L=1
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,11 +107,11 @@ C {lab_pin.sym} 420 -130 2 0 {name=l17 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 380 -100 0 0 {name=l18 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 -70 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -100 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {30 um2 and a gm well under the pair keep its noise low, same L as M6} 470 -80 0 0 0.15 0.15 {}
+T {scaled with the pair, so n1 stays at n2 with M6 unchanged, and a gm well under the pair keeps its noise low} 470 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=M4
-W=30
+W=60
 L=1
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,6 +127,21 @@ C {lab_pin.sym} 380 50 0 0 {name=l22 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 80 2 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 50 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {matches M3} 470 70 0 0 0.15 0.15 {}
+T {BIAS FILTER} -20 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=RB
+W=0.35
+L=41.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 220 2 0 {name=l47 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 0 280 2 0 {name=l48 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -20 250 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {42 kOhm, with CB and the MT and M7 gates a pole near 0.6 MHz keeps the bias cell's noise off the tail and the output source} 40 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 2 0 {name=l50 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 0 430 2 0 {name=l51 sig_type=std_logic lab=vdd}
+T {1.8 pF to vdd} 40 440 0 0 0.15 0.15 {}
 T {OUTPUT STAGE} 880 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M6
 W=140
@@ -162,14 +177,14 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 920 -280 2 0 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 -250 0 0 {name=l30 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 880 -250 0 0 {name=l30 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 -220 2 0 {name=l31 sig_type=std_logic lab=out}
 C {lab_pin.sym} 920 -250 2 0 {name=l32 sig_type=std_logic lab=vdd}
 T {60 units, 1.2 mA, lvt leaves 0.3 V above the top of the swing at ss_cold} 970 -230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=CC model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -130 2 0 {name=l33 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 900 -70 2 0 {name=l34 sig_type=std_logic lab=cz}
-T {0.81 pF Miller capacitor} 950 -80 0 0 0.15 0.15 {}
+T {1.6 pF Miller capacitor, scaled with the pair's gm} 950 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 900 50 0 0 {name=RZ
 W=1.41
 L=2
