@@ -10,8 +10,11 @@ vdd vdd 0 {vdd}
 vcmsrc vcm_src 0 {vdd/2}
 rcm vcm_src vcm 200
 ccm vcm 0 10n
-ibp ibias_p 0 20u
-ibn ibias_n 0 20u
+
+* BIAS
+* Every amplifier takes its current from the bias cell, which gives 16 to
+* 33 uA over the corners against the 20 uA of its design.
+xbias vdd 0 ibias_p ibias_n ibias_t ibias_pd bias
 
 * SINE
 vsine sine_src 0 dc {vdd/2} ac 0
@@ -28,6 +31,11 @@ lm m1 m2 30.9m
 cm m2 sense 8.4f
 c0 drv sense 6p
 
+* PADS
+* Estimated pad and ESD capacitance of the resonator's two pins.
+cpad_drv drv 0 2p
+cpad_sense sense 0 2p
+
 * ANTIPHASE DRIVER AND WHOLE ARRAY
 xdn vdd 0 ibias_n vcm sine drv_n fb_n drive_n
 vprobe_n fb_n drv_n dc 0 ac {vn}
@@ -37,9 +45,7 @@ vbits bits 0 {vdd}
 
 * TIA AND ITS LOADS
 xtia vdd 0 ibias_t vcm sense tia_out tia_out tia
-ibt ibias_t 0 20u
 xpeakdet vdd 0 ibias_pd vcm tia_out pd_drain pd_drain det peakdet
-ibpd ibias_pd 0 20u
 xcmp vdd 0 0 tia_out vcm cmp comparator
 
 .control

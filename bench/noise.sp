@@ -28,6 +28,11 @@ rmotional drv m1 39k noisy=0
 cmotional m1 m2 8.4f
 lmotional m2 sense 30.9m
 
+* PADS
+* Estimated pad and ESD capacitance of the resonator's two pins.
+cpad_drv drv 0 2p
+cpad_sense sense 0 2p
+
 * CODE 44
 vb0 b0 0 0
 vb1 b1 0 0
