@@ -91,10 +91,10 @@ C {lab_pin.sym} 380 -200 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -200 2 0 {name=l12 sig_type=std_logic lab=wb}
 T {lvt pair, 520 um near weak
 inversion: gm 4.4 mS sets the input
-noise. The well sits on wb, so the
-body effect raises Vsg when the tail
-falls at ff hot and lowers it near
-the top of the swing at ss cold} 460 -160 0 0 0.15 0.15 {}
+noise. The well is on wb, so Vsg
+rises where the tail falls at ff hot
+and drops near the top of the swing
+at ss cold} 460 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M2
 W=5
 L=0.35
@@ -134,10 +134,11 @@ C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {mirror load, L = 4 avoids the 1.6x
 thermal noise the models give at
-L = 2, W/L of 72 keeps d1 below
-0.68 V at ff, 1.62 V, 85 C with 1.5x
-bias current, so M1 stays saturated
-at the bottom of the swing} 460 40 0 0 0.15 0.15 {}
+L = 2. W/L of 72 keeps d1 near
+0.65 V at ff, 1.62 V, 85 C with the
+bias cell's 1.5x current, so M1
+stays saturated at the bottom of
+the swing} 460 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M4
 W=6
 L=4
@@ -178,8 +179,8 @@ C {lab_pin.sym} 1780 -400 0 0 {name=l27 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1820 -400 2 0 {name=l28 sig_type=std_logic lab=vdd}
 T {output pMOS, 56 x MB = 1.12 mA at
 rest, twice the peak that the 1 kOhm
-network and the array draw at 0.53 V;
-driven from x1 through CAB, so it
+network and the array draw at 0.53 V.
+CAB drives its gate from x1, so it
 pushes while M6 pulls} 1860 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6
 W=5
@@ -199,11 +200,12 @@ C {lab_pin.sym} 1820 -30 2 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 30 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l31 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1820 0 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {lvt puts x1 near 0.65 V, below d1,
-so M2 keeps 0.4 V across it as its
-source follows the input; gm near
-16 mS at ss with M7 keeps the output
-pole above the crossover} 1860 40 0 0 0.15 0.15 {}
+T {lvt brings x1 down to about 0.65 V
+and tracks the lvt mirror, so M2
+keeps 0.4 V or more at the bottom
+of the swing. With M7 the output gm
+keeps the output pole above the
+crossover} 1860 40 0 0 0.15 0.15 {}
 T {COMPENSATION} 2400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -200 0 0 {name=RZ
 W=1.41
@@ -227,12 +229,12 @@ T {CLASS AB} 2400 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 400 0 0 {name=CAB model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 370 2 0 {name=l49 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2600 430 2 0 {name=l50 sig_type=std_logic lab=pgate}
-T {1.5 pF couples x1 to the M7 gate,
-about 0.4 of the M7 gate and Miller
-capacitance, which balances the
-gm of M7 against M6 and takes the
-even harmonic of the output stage
-down by four} 2640 440 0 0 0.15 0.15 {}
+T {1.5 pF, sized so that M7's signal
+current comes near that of M6. The
+second harmonic on drv_n fell from
+0.73 to 0.16 mV at tt. A larger CAB
+loads x1 with the M7 gate and costs
+phase margin} 2640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 400 0 0 {name=RAB
 W=0.35
 L=200
@@ -242,8 +244,8 @@ mult=1}
 C {lab_pin.sym} 3000 370 2 0 {name=l51 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 3000 430 2 0 {name=l52 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2980 400 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {about 190 kOhm, sets the M7 gate
-at pbias; with CAB and the gate
+T {about 190 kOhm holds the M7 gate
+at pbias. With CAB and the gate
 capacitance the corner is near
 0.2 MHz} 3040 440 0 0 0.15 0.15 {}
 T {WELL BIAS} 400 200 0 0 0.3 0.3 {}
@@ -265,13 +267,13 @@ mult=1}
 C {lab_pin.sym} 1000 370 2 0 {name=l57 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 1000 430 2 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 400 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {wb at 0.85 vdd, 8 uA. The pair's
-sources run from 0.85 V to 1.55 V,
-so the well is reverse biased by up
-to 0.5 V at the bottom of the swing
-and forward biased by 0.2 V at most
-at the top, where the junction
-current stays in the pA range} 640 440 0 0 0.15 0.15 {}
+T {wb at 0.85 vdd, 8 uA. The tail runs
+from 0.83 V to 1.52 V at 1.62 V, so
+the well is reverse biased by up to
+0.55 V at the bottom of the swing and
+forward biased by 0.15 V at most at
+the top, where the junction current
+is negligible} 640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CWB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 2 0 {name=l60 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 1400 430 2 0 {name=l61 sig_type=std_logic lab=vdd}
