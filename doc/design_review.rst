@@ -200,3 +200,219 @@ extracted.
      - The 10 fF stays in the row, as the coupling budget needs, and the
        budget carries it explicitly (32 fF margin).
      - Project row array_step; the budget in the README.
+
+Review of the first cut
+-----------------------
+
+The first cut met every built row on the schematics at the four corners. A
+review of that cut, with runs at the range crossings, found the cases below.
+Figures quoted as covered come from the ``signoff sim`` run named beside
+them, on the schematics with the extracted array unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff, 1.62 V and 85 C drive_amp's first stage ran out of range (pair
+       transistor at 0.21 V, systematic offset -106 mV, drv_n over drv 0.947),
+       and the calibration left 196 fF at 4.15 pF and saturated with 424 fF
+       at 6.0 pF.
+     - high
+     - Mirror widened to a W/L of 72, M6 made lvt to track it, and the
+       pair's well biased at 0.85 vdd (failure note "Drive first stage out of
+       range at ff, 1.62 V, 85 C").
+     - Project rows residual_fast_hot_low, drive_lag_match_fast_hot_low,
+       drive_gain_match_fast_hot_low and the two compression rows there;
+       doc/crossings.md.
+   * - R2
+     - Block benches fed an ideal 20 uA where the bias cell gives 16.1 to
+       17.2 uA at ss_cold and 29 to 33 uA at ff, 1.62 V, 85 C.
+     - medium
+     - Every block bench takes its current from the bias cell, with its
+       other outputs loaded by the blocks they serve.
+     - Rows tia_zt, tia_pm, offset, offset_corners, peakdet_pm, drive_p_pm
+       and drive_n_pm; bench tia prints ibias_ua.
+   * - R3
+     - readout::simulate matched no ngspice error in practice (``\b`` is a
+       backspace in Tcl, ``error:`` missed ``Error:``), so a deck with an
+       unknown device returned 1.0 for both phasors.
+     - medium
+     - Case-insensitive match with ``\y`` on every message that voids a run.
+     - tests/simulate.test, which runs the real ngspice on broken decks in
+       tests/cases.
+   * - R4
+     - Doubling the clock delay or reversing the bit order left the tests of
+       make cal passing.
+     - medium
+     - Tests of the generated deck text and one in-range calibration at tt.
+     - tests/deck.test (both slips fail named tests) and cal-in-range in
+       tests/make.test.
+   * - R5
+     - The clock was placed from the whole readout's phase at the
+       comparator's filtered input (42.4 degrees at tt) instead of the TIA's
+       block bench (36.9 degrees).
+     - medium
+     - The clock rises at the sine's zero crossing plus drive_p's lag, the
+       TIA block bench's lag and the comparator filter's lag, each at the
+       bench's corner.
+     - The cal and residual benches print the three lags and the whole
+       readout's lag as a cross-check (within 0.6 degree at tt, ss_cold and
+       ff); tests clock-delay-parts and clock-source-delay.
+   * - R6
+     - The start-up bench replaced a negative start-up time with 0.
+     - medium
+     - The signed time is printed. With the blocks as loads the bias settles
+       before the supply reaches 90%, so the figure is negative and is
+       listed under as_printed with its reason.
+     - Row startup_time.
+   * - R7
+     - The minimum-size first inverter drove the MSB's switch gates (about
+       1.3 pF), and the schematic note said the second one did.
+     - medium
+     - Both inverters scale with the bit's weight; the note is corrected.
+       The slowest gate edge is 0.29 ns at ss_cold. Turning b6 on still
+       draws 1.41 pC from drv_n against 0.78 pC for the plates, which is the
+       switch's own channel and junction charge and not the edge.
+     - Bench array_switching (outside CI, on the schematic).
+   * - R8
+     - peakdet's tail was in triode at ss_cold (Vds 0.177 V against Vdsat
+       0.205 V) and its bias diode needed up to 1.39 V; the start-up bench
+       loaded the bias outputs with diodes that match no block.
+     - medium
+     - Tail and its mirror 16/1 um, bias diodes 32/1 um; the start-up bench
+       loads each output with its own block.
+     - Rows peakdet_pm and startup_current; failure note "Peak detector tail
+       in triode at 1.62 V".
+   * - R9
+     - Noise had 15% margin (6.79 pA/rtHz at ss).
+     - medium
+     - The TIA's first stage carries twice the current with a filtered bias;
+       the drive amplifier's wider mirror added about 0.24 pA/rtHz.
+     - Row noise, with the pads in.
+   * - R10
+     - No bench loaded drv and sense with a pad (2 pF each took the noise at
+       ss from 6.79 to 7.39 pA/rtHz).
+     - medium
+     - Every bench that holds drv or sense puts 2 pF of estimated pad and
+       ESD capacitance on each, stated in the README.
+     - Rows noise, tia_pm, drive_p_pm, residual and inphase.
+   * - R11
+     - README and pending errors: sar_logic buffered only cmp, tests/cases
+       was missing, the clock count, an unsourced driver current, the
+       pending crossings line, and a plot script without signoff's start-up
+       file.
+     - low
+     - Every logic input has a kit buffer, test inputs are in tests/cases,
+       the README is corrected, and the plot script takes signoff's start-up
+       file from the make cal run.
+     - Reading the README against the CI run; make plots.
+   * - R12
+     - The search truncates, so its error spanned a whole step (0 to +1
+       step) instead of half of one.
+     - medium
+     - A centring cell, switched in by done, shifts the array once the
+       search has ended. It is sized by CR5 below, not at half a step.
+     - make centring (doc/centring.md); rows residual and cal_tt.
+   * - R13
+     - The drivers' second harmonics added at the TIA and reached the
+       comparator at 3.7 to 9.7 mV against a step of 8.3 to 10.2 mV, which
+       biased the search one step low.
+     - high
+     - Class-AB output stages and the range fix above. drive_n's harmonic
+       fell to 0.1 to 0.3 mV; drive_p's stays near 0.5 to 1.1 mV, set by its
+       input's common-mode swing (failure note "drive_p's second harmonic
+       comes from its input common mode").
+     - Project rows harmonic_sample_3p0 and harmonic_sample_6p0 (at most
+       2 mV at the sampling instant) and search_balance.
+   * - R14
+     - The start-up pull-up (0.42/20 um) failed the BSIM4 parameter check at
+       ss, which ng_nomodcheck hid.
+     - low
+     - 0.42/16 um, inside the model's bins.
+     - An ngspice run without ng_nomodcheck at ss, tt and ff (failure note
+       "Start-up pull-up outside the model's range").
+
+Review of the second revision
+-----------------------------
+
+The plan's second revision (centring cell, class-AB drivers, pads, the
+clock from the block benches, the drawn array and the new rows) was reviewed
+from the specification and the revised plan alone, by hand and with small
+ngspice runs. Three cases rest on figures that the revised plan left out (the
+first cut's in-phase conductance, the corners' passives and what the two
+clock phases measured); they are answered from the project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR5
+     - The search at 5 MHz balances C0 plus the motional branch, which looks
+       like 11.3 fF there, so the residual without the motional branch lies
+       between -11.3 fF and one step less 11.3 fF. A half-step cell would
+       move it to about -31 to +8 fF at tt, which is worse.
+     - medium
+     - The centring cell is the kit's smallest MIM (2 x 2 um, 10.3 fF at tt
+       extracted), near the half step less 11.3 fF that centres the error.
+     - make centring (doc/centring.md); failure note "Centring cell sized
+       at half a step".
+   * - CR6
+     - A drive phase split of 1.4 degrees at 5 MHz, read from the two clock
+       phases of the first cut, would leave 12.5 to 18 uS in phase at
+       9.88 MHz; the pad on drv alone adds load asymmetry.
+     - high
+     - None needed: the two phases were the whole readout's and the TIA
+       block's, not codes 0 and 127. The lag difference of the two drive
+       paths at 9.88 MHz is 0.06 to 0.39 degree with the pads (drive_match
+       at the four corners and the three crossings).
+     - Project rows inphase and drive_lag_match (with the pads); rows
+       cal_mismatch_conductance.
+   * - CR7
+     - A flat drive ratio of 0.947 cannot saturate the search by itself, so
+       the first cut's failure at ff, 1.62 V, 85 C needs another cause; the
+       TIA's systematic offset could be one.
+     - medium
+     - The failing case was broken down. The TIA's DC output sat 5 mV below
+       vref there. The drive ratio in the readout at 9.88 MHz was 0.945
+       while the block bench with an ideal 20 uA read 1.016, and drive_p's
+       second harmonic at the TIA was 48 mV: the first stage was out of
+       range at the bias cell's current (R1).
+     - Rows residual_fast_hot_low and search_balance; bench drive_match
+       prints the ratio and the compression at both frequencies.
+   * - CR8
+     - Exact equality of the calibrated and the linear code fails whenever
+       the balance lies near a code boundary.
+     - medium
+     - The figure is the distance in steps from the calibrated code to the
+       floor of the fractional balance, held at 0.25 step, and a row holds
+       the harmonic at the sampling instant at a quarter step (2 mV).
+     - Project rows search_balance, harmonic_sample_3p0 and
+       harmonic_sample_6p0.
+   * - CR9
+     - Pairing ss with res low and ff with res high narrows the bias spread,
+       and the opposite pairings are not run.
+     - medium
+     - None needed: the opposite pairings are ss_cold (ss, res and cap
+       high), a CI corner, and ff, 1.62 V, 85 C with res and cap low, a
+       crossing with its own rows.
+     - All rows at ss_cold; the rows at the fast hot low-supply crossing.
+   * - CR10
+     - At cap high the array's bottom leaves little room under 3.0 pF, and
+       the centring cell's tolerance is stated in femtofarads.
+     - low
+     - The extracted array reaches down to 2.73 pF at ss (2.85 pF through
+       drive_n) with 63 fixed units and 6 spares. The cell is given as a
+       ratio to the mean step (0.27 to 0.29 over the corners).
+     - Rows residual and cal_clocks at ss and ss_cold with 3.0 pF; bench
+       array_steps prints centre_ratio.

@@ -4,4 +4,4 @@ Both drivers have a class-A output stage (an nMOS common source against a 0.96 m
 
 Cause: an even harmonic does not invert with the signal, so the antiphase driver produces it with the same sign as the in-phase one. The array then adds its second-harmonic current to that of C0 instead of cancelling it. With C0 of 6 pF this is about 2.9 uA at 19.76 MHz into the TIA, against a motional current of about 12.8 uA at resonance.
 
-Status: not fixed. The effect on the calibration at 5 MHz should be about four times smaller (half the load current, twice the loop gain), and it has not been simulated on the cal bench. A class-AB output stage would remove most of it at the same idle current.
+Status: partly fixed. It biased the calibration by one step at tt with 6.0 pF and at ss_cold with 4.15 pF. Both output stages are now class AB, which took drive_n's harmonic to 0.1 to 0.3 mV. drive_p's remains near 0.5 to 1.1 mV, for the reason in the note "drive_p's second harmonic comes from its input common mode".
