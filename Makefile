@@ -38,9 +38,11 @@ crossings centring: all
 	tclsh bench/sweeps.tcl $@
 
 # PLOTS
-# The calibration plot reruns the deck that make cal leaves, with gnuplot.
-plots: cal
+# The calibration plot reruns the deck that make cal leaves, with gnuplot, and
+# the layout plot draws the array's GDS with KLayout.
+plots: cal layout
 	doc/plots/calibration.sh $(CORNER)
+	klayout -zz -r doc/plots/array_layout.py
 
 # PROJECT TESTS
 test: all

@@ -82,7 +82,7 @@ foreach result $results {
         }
     }
     if {$failed} {
-        lappend printed "run failed"
+        lappend printed "signoff sim exited non-zero, for a missed row or a failed run"
     }
     puts $handle "| $bench | $corner | $at | [join $printed {<br>}] |"
 }

@@ -13,61 +13,77 @@ main figure.
         +-->[drive_p  x(+1)   ]--> drv ----> resonator (off chip) ---> sense --+
  sine --+                                                                      |
         +-->[drive_n  x(-1.05)]--> drv_n -->[array 2.4 pF + 7 bits]--> sense --+
-                                                                               v
+                                              ^ centre cell, in once done      v
  vcm --> every amplifier                                       [tia  Rf || Cf] --> tia_out
  [bias] --> 20 uA to drive_p, drive_n, tia, peakdet                              |
                                                  tia_out -->[peakdet]--> det     |
                                   vref -->[comparator]<--------------------------+
                                    clk -->     | cmp
                                                v
-                                   rst_n -->[sar_cal]--> b0..b6 --> array, done, sat
+                                   rst_n -->[sar_cal]--> b0..b6, done --> array, sat
 ```
+
+The resonator is off chip, so drv and sense each carry an estimated 2 pF of
+pad and ESD capacitance to ground in every bench.
 
 ## Results
 
 Every figure below is the worst over its corners and conditions from one
-`signoff run signoff/readout.toml` in .ci/run on 2026-12-20, simulated on
-the schematics (no block is drawn yet, so nothing is extracted). The
-residual rows call for the extracted array and are judged on the schematic
-array until it is drawn.
+`signoff run signoff/readout.toml` in .ci/run on 2026-12-20. The array and
+its switches are simulated from their merged extraction, every other block
+from its schematic. The array's own row comes from `signoff run
+signoff/array.toml` in the same CI run.
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Residual C0 after calibration, typical (cal_tt) | at most 150 fF | 8.8 fF | tt, 4.15 pF | schematic |
-| Residual C0, offset bound at both signs (residual) | at most 150 fF | 94.0 fF | ss_cold, 4.15 pF | schematic |
-| Residual C0, stretch (residual_stretch) | at most 60 fF | 94.0 fF, 6 of 24 over | ss_cold, 4.15 pF | schematic |
-| Clocks from reset release to done (cal_clocks) | at most 64 | 23 | every corner | schematic |
-| TIA and comparator offset, 3 sigma of 30 (offset) | within 10 mV | 5.4 mV | tt | schematic |
-| Sensitivity, 37 to 41 kOhm (sensitivity) | at least 1.8 mV/kOhm | 2.46 mV/kOhm | ss_cold | schematic |
-| TIA transimpedance at 9.88 MHz (tia_zt) | at least 7.5 kOhm | 11.5 kOhm | ss | schematic |
-| TIA phase margin (tia_pm) | at least 55 deg | 78.6 deg | ff | schematic |
-| Input current noise (noise) | at most 8 pA/rtHz | 6.79 pA/rtHz | ss | schematic |
-| Input current noise, stretch (noise_stretch) | at most 4 pA/rtHz | 6.79 pA/rtHz | ss | schematic |
-| drive_p phase margin (drive_p_pm) | at least 55 deg | 85.2 deg | ss_cold | schematic |
-| drive_n phase margin (drive_n_pm) | at least 55 deg | 81.6 deg | ff | schematic |
-| Peak detector phase margin (peakdet_pm) | at least 45 deg | 81.8 deg | ff | schematic |
-| Bias current after the supply ramp (startup_current) | at least 5 uA | 13.8 uA | ss_cold | schematic |
-| Bias start-up time (startup_time) | at most 10 us | 0.73 us | ss_cold | schematic |
-| Power while measuring (power) | at most 18 mW | 11.5 mW | tt | schematic |
+| Residual C0 after calibration, typical (cal_tt) | at most 150 fF | 10.4 fF | tt, 4.15 pF | extracted array |
+| Residual C0, offset bound at both signs (residual) | at most 150 fF | 64.8 fF | ff, 3.0 pF, +10 mV | extracted array |
+| Residual C0, stretch (residual_stretch) | at most 60 fF | 64.8 fF, 2 of 24 over | ff, 3.0 pF | extracted array |
+| Clocks from reset release to done (cal_clocks) | at most 64 | 23 | every corner | extracted array |
+| TIA and comparator offset, 3 sigma of 30 (offset) | within 10 mV | 6.2 mV | tt | schematic |
+| Sensitivity, 37 to 41 kOhm (sensitivity) | at least 1.8 mV/kOhm | 2.66 mV/kOhm | ss | extracted array |
+| TIA transimpedance at 9.88 MHz (tia_zt) | at least 7.5 kOhm | 11.2 kOhm | ss | extracted array |
+| TIA phase margin (tia_pm) | at least 55 deg | 87.8 deg | ss_cold | extracted array |
+| Input current noise (noise) | at most 8 pA/rtHz | 6.46 pA/rtHz | ss | extracted array |
+| Input current noise, stretch (noise_stretch) | at most 4 pA/rtHz | 6.46 pA/rtHz | ss | extracted array |
+| drive_p phase margin (drive_p_pm) | at least 55 deg | 69.2 deg | ff | schematic |
+| drive_n phase margin (drive_n_pm) | at least 55 deg | 61.0 deg | ff | extracted array |
+| Peak detector phase margin (peakdet_pm) | at least 45 deg | 80.7 deg | ss_cold | schematic |
+| Bias current after the supply ramp (startup_current) | at least 5 uA | 17.1 uA | ss_cold | schematic |
+| Bias start-up time (startup_time) | at most 10 us | -0.36 us | ss_cold | schematic |
+| Power while measuring (power) | at most 18 mW | 12.7 mW | tt | extracted array |
 | Logic bench failures (logic_bench) | 0 | 0 | Icarus | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL |
-| In-phase conductance (inphase, project row) | at most 5 uS | 1.14 uS | ss_cold, 6.0 pF | schematic |
-| Drive lag difference (drive_lag_match, project row) | at most 0.75 deg | 0.37 deg | ss_cold | schematic |
-| Drive gain change 5 to 9.88 MHz (drive_gain_match, project row) | at most 0.2% | 0.066% | tt | schematic |
-| Smallest array step (array_monotonic, project row) | at least 1 fF | 29.7 fF | ff | schematic |
-| Array step beyond the mean (array_step, project row) | at most 10 fF | 0.001 fF | ss | schematic |
+| Step error of the array (array_step_error, array configuration) | at most 10 fF | 4.17 fF | ss_cold | extracted array |
+| In-phase conductance (inphase, project row) | at most 5 uS | 1.57 uS | ss_cold, 3.0 pF | extracted array |
+| Offset at ss_cold and ff (offset_corners, project row) | within 10 mV | 7.0 mV | ss_cold | schematic |
+| Residual with mismatch, 6 samples (cal_mismatch, project row) | at most 150 fF | 21.7 fF | tt, 6.0 pF | extracted array |
+| In-phase conductance with mismatch (cal_mismatch_conductance, project row) | within 5 uS | -1.20 uS | tt, 6.0 pF | extracted array |
+| Search against the linear balance (search_balance, project row) | at most 0.25 step | 0 | every corner and C0 | extracted array |
+| Second harmonic at the sampling instant (harmonic_sample_3p0 and _6p0, project rows) | within 2 mV | 1.47 mV | tt, 6.0 pF | extracted array |
+| Drive compression at 0.5 V peak (drive_p_compression, drive_n_compression, project rows) | at most 0.2% | 0.097% | ss | extracted array |
+| Drive lag difference (drive_lag_match, project row) | at most 0.75 deg | 0.25 deg | ss | extracted array |
+| Drive gain change 5 to 9.88 MHz (drive_gain_match, project row) | at most 0.2% | 0.107% | ss_cold | extracted array |
+| Smallest array step (array_monotonic, project row) | at least 1 fF | 29.7 fF | ff | extracted array |
+| Array step beyond the mean (array_step, project row) | at most 10 fF | 3.98 fF | ss_cold | extracted array |
+| Residual at ff, 1.62 V, 85 C (residual_fast_hot_low, project row) | at most 150 fF | 89.0 fF | 6.0 pF, +10 mV | extracted array |
+| Drive match and compression at ff, 1.62 V, 85 C (four project rows) | 0.75 deg, 0.2%, 0.2% | 0.16 deg, 0.055%, 0.093% | | extracted array |
 | Model agreement, fr and Q (model_agreement, sweep_fr, sweep_q) | 5%, 9.830 to 9.928 MHz, 34.3 to 63.7 | not built | | pending |
 | Flow routing and slack (flow_route and four slacks) | 0, and no negative slack | not built | | pending |
 
-The two stretch rows are printed and gate nothing. The rows that are not
-built stand in signoff/pending with their reasons, with the parts that are
-not built yet (the model, the logic's flow, the array layout and their
-planted faults).
+The two stretch rows are printed and gate nothing. signoff marks the rows of
+the readout configuration as met on the schematic, because that configuration
+is of kind models; the From column says which netlist each bench held. The
+rows that are not built stand in signoff/pending with their reasons, with the
+parts that are not built yet (the model, the logic's flow and the model's
+planted fault).
 
 ![Calibration at tt](doc/plots/calibration.png)
 
 The plot shows one calibration at tt with C0 of 4.15 pF (`make plots`): the
-TIA output at 5 MHz and the array code, which settles at 45 after 23 clocks.
+TIA output at 5 MHz and the array code, which settles at 43 after 23 clocks.
+
+![Array layout](doc/plots/array_layout.png)
 
 `signoff` is a tool this project needs: it is installed on the design
 machines and in CI, and it judges every row above. Only a run whose last line
@@ -77,25 +93,31 @@ signoff/pending, a run ends in SIGNOFF OPEN.
 ## Use
 
 ```
-make cal C0=4.15p CORNER=tt    # one calibration on transistors, logic under d_cosim
+make cal C0=4.15p CORNER=tt    # one calibration on transistors and the extracted array, logic under d_cosim
 make test                      # the project's own tests
-make plots                     # the calibration plot, from the deck that make cal leaves
+make layout                    # the array's layout, build/layout/array.gds
+make lvs                       # signoff's DRC and LVS of the array
+make pex                       # the merged extraction, then make cal on it
+make plots                     # the calibration plot and the layout plot
+make crossings                 # short benches and calibrations at the range crossings (doc/crossings.md)
+make centring                  # calibrations across one array step at tt (doc/centring.md)
 ```
 
 The flow needs the SKY130 PDK at PDK_ROOT, xschem, ngspice with its d_cosim
-code model and Icarus's ivlng library, Icarus Verilog, Tcl 8.6, make and
-signoff. make plots also needs gnuplot.
+code model and Icarus's ivlng library, Icarus Verilog, Magic, Netgen, Tcl 8.6,
+make and signoff. make plots also needs gnuplot and KLayout.
 
 `make cal` takes C0 in farads with SPICE suffixes (default 4.15p) and one
 of the corners tt, ss, ss_cold and ff (default tt). It netlists the
-schematics, compiles the logic and runs the calibration bench through
-`signoff sim`, which prints the code, sat, the clocks to done and the
-residual. A C0 outside the array's range still calibrates and reports sat;
-a C0 that is no capacitance, or an unknown corner, stops with an error.
+schematics, draws and extracts the array, compiles the logic and runs the
+calibration bench through `signoff sim` on one core, which prints the code,
+sat, the clocks to done, the clock delay and its parts, and the residual. A C0
+outside the array's range still calibrates and reports sat; a C0 that is no
+capacitance, or an unknown corner, stops with an error.
 
 `.ci/run` installs what the scripts use, builds everything from source, runs
-`make test`, runs `signoff run signoff/readout.toml` whole, and prints the
-open items.
+`make test`, runs `signoff run` whole on signoff/array.toml and
+signoff/readout.toml, and prints the open items.
 
 ## Blocks
 
@@ -108,89 +130,142 @@ and change nothing else.
 | Block | Kind | Ports | Function |
 |---|---|---|---|
 | bias | xschem | vdd vss ib_drp ib_drn ib_tia ib_pd | constant-gm reference with res_high_po and a start-up branch, four 20 uA sinks |
-| drive_amp | xschem | vdd vss ibias inp inn out | two-stage Miller op-amp with an lvt input pair, used by both drivers |
+| drive_amp | xschem | vdd vss ibias inp inn out | two-stage Miller op-amp with an lvt input pair on a biased well and a class-AB output, used by both drivers |
 | drive_p | SPICE | vdd vss ibias vcm in out fb | drive_amp behind a 1:1 divider, gain +1 |
 | drive_n | SPICE | vdd vss ibias vcm in out fb | drive_amp inverting, R2/R1 = 21/20 from equal res_high_po units |
-| array | xschem | vdd vss vcm drv_n top b0..b6 | fixed 2.4 pF and bits of 35 fF x 2^k in cap_mim_m3_1, bottom plates switched between drv_n and vcm by lvt gates |
+| array | xschem, drawn | vdd vss vcm drv_n top b0..b6 centre | 63 fixed units and bits of 2^k units of cap_mim_m3_1 (4.03 um square), a 2 um square centring cell, bottom plates switched between drv_n and vcm by lvt gates |
 | tia | xschem | vdd vss ibias vcm in out fb | two-stage Miller op-amp with Rf and Cf from fb to in |
 | peakdet | xschem | vdd vss ibias vcm in out fb det | OTA and charging pMOS (drain on out), Rz to the hold capacitor on det, bleed resistor to vcm |
 | comparator | xschem | vdd vss clk inp inn cmp | StrongARM latch with an lvt pair, SR latch and clock buffer |
-| readout | SPICE | vdd vss vcm vref sine drv sense clk cmp b0..b6 det | the top level; vref is decoupled on chip |
+| readout | SPICE | vdd vss vcm vref sine drv sense clk cmp b0..b6 done det | the top level; vref is decoupled on chip, done switches the centring cell in |
 | sar_cal | SystemVerilog | clk rst_n cmp code[6:0] done sat | successive-approximation search, wrapped by sar_cosim for d_cosim |
 | sar_logic | SPICE | vdd vss clk rst_n cmp b0..b6 done sat | sar_cosim under d_cosim, with kit buffers on every input and output |
 
 ## Calibration
 
 The host holds rst_n low, drives the sine at 5 MHz and clocks the comparator
-at 5 MHz. The clock rises at the peak of the TIA output's response to the
-array, which the bench finds from one AC analysis of the whole readout at the
-corner (codes 0 and 127). At that instant the net current into the TIA is
+at 5 MHz. Each rising clock edge is the sine's rising zero crossing delayed by
+three lags at 5 MHz, each taken at the bench's corner: drive_p's lag from the
+sine to drv with its real load, the TIA's lag beyond its inversion from its
+block bench (bench/tia.sp, run by the command bench), and the lag of the
+comparator's input RC filter. At that instant the net current into the TIA is
 capacitive, so cmp = 1 means that the array is too large and the trial bit is
-cleared.
+cleared. The whole readout's lag at the filtered comparator input is printed
+beside it as a cross-check. The two agree within 1.1 degrees at every corner
+and C0 of the CI run (cal bench).
 
 sar_cal starts from code 1000000. Each bit takes three clocks: the code
 changes on a falling edge, the comparator decides on the rising edge two and a
 half clocks later, and cmp is registered on the next falling edge. done rises
-24 clocks after reset release, or 27 when the search ends at code 0 and
+23 clocks after reset release, or 27 when the search ends at code 0 and
 compares once more there. sat flags a search that ends at code 0 or 127 with
 the last decision pointing further out.
+
+The search ends at the largest code whose array does not exceed C0 plus the
+motional branch, which looks like 11.3 fF at 5 MHz. Without correction the
+residual would lie between -11.3 fF and one step less 11.3 fF. done switches
+in the centring cell (10.3 fF at tt, 0.27 to 0.29 of a step over the corners),
+which moves that interval close to symmetric about zero. At zero offset the
+calibrations of the CI run left -10.4 to +16.1 fF over the four corners and
+three C0 (cal bench), and doc/centring.md shows the spread across one step.
+
+The cal bench also repeats the search on the linear circuit: the readout's
+operating point and AC points at 5 MHz, sampled at the clock instant. It
+prints the fractional balance code and search_error_steps, the distance from
+the calibrated code to the floor of that balance, which shows any bias from
+harmonics, kickback or settling.
 
 The residual is the equivalent capacitance of the TIA input current at
 9.88 MHz with the motional branch removed. The bench repeats the AC point with
 a 1.00 pF capacitor from drv to sense, and Ceq = 1 pF x Re(Va / (Vb - Va)),
 where Va and Vb are the TIA output phasors without and with it. The
 imaginary part gives the in-phase conductance inphase_us. residual_ff is
-printed as a magnitude, and the signed value goes under another name.
+printed as a magnitude, and the signed value goes under another name. The
+residual bench adds the offset row's bound, 10 mV, at vref with each sign.
 
-Measurements at 9.88 MHz start from the calibrated code with the motional
-branch in its steady state: an AC run gives the Cm voltage, the sine's phase
-puts the motional current at zero at t = 0, and .ic sets the Cm voltage and
-the hold capacitor. A 3 us run then needs no ring-up.
+Measurements at 9.88 MHz start from the calibrated code with done high and
+the motional branch in its steady state: an AC run gives the Cm voltage, the
+sine's phase puts the motional current at zero at t = 0, and .ic sets the Cm
+voltage and the hold capacitor. A 3 us run then needs no ring-up.
+
+## Array layout
+
+The array is drawn by layout/array.tcl with the kit's own device generators
+in Magic, about 200 by 190 um. A 16 by 16 grid of 4.03 um units holds a ring
+of 59 dummies, with the centring cell in one corner, around a 14 by 14
+common-centroid core of 63 fixed units, 127 bit units and 6 spare units on
+vss. Each bit's units pair with their mirror images through the centre and
+spread over the core in bit-reversed order. The top plates rise to metal 5
+straps that meet in a bus to the top port, and nothing else uses metal 5. Each
+column carries one metal 1 track for every bottom-plate net, all of the same
+length and shielded by vss strips in metal 2 between rows. The switches and
+their gate drivers sit in a row south of the array.
+
+Magic writes every finger and unit as its own device, which made one
+calibration at tt take 113 CPU-seconds against 47 on the merged extraction
+(cal bench, `signoff sim` on an otherwise idle machine), so the
+readout is signed off on build/extracted/array_merged.spice (`make merged`,
+layout/merge.tcl). It merges parallel fingers and units, drops the shorted
+dummies, keeps all 3,956 fF of Magic's wiring capacitance, and passes LVS
+against the schematic. Its step error agrees with the full extraction's within
+0.003 fF.
+
+The planted layout fault (tests/faults/layout_unit_swap.patch) puts one of
+b1's units on b0 in the script, and LVS on the array configuration catches it.
 
 ## Budgets
 
-The plan's budgets stand with the changes below. Figures named as the CI run
-come from the run of the results table; the others name their bench, run
-with `signoff sim` at the corner given, on the schematics.
+Figures named as the CI run come from the run of the results table; the
+others name their bench, run with `signoff sim` at the corner given.
 
-- Array range. The array step bench gives 2.40 to 6.84 pF at tt, 2.69 to
-  7.87 pF at ss and 2.13 to 5.90 pF at ff, in steps of 34.9, 40.8 and
-  29.7 fF (CI run). drive_n's gain over drive_p's is 1.040 (ff) to 1.046
-  (ss_cold) at 5 MHz (CI run, drive_match), not 1.05, because drive_p's gain
-  moves with its input common mode, so the top of the range at ff is about 6.14 pF
-  against the 6.01 pF that a C0 of 6.0 pF needs. At ff and 6.0 pF the search
-  ended at code 124 with sat clear (CI run).
-- Residual. The 10 fF coupling term of the plan is carried as an allowed
-  step size (row array_step), which widens the quantisation term to -11 to
-  +42 fF and the worst-case sum to 118 fF, leaving 32 fF against the 150 fF
-  limit. The offset row measured 5.4 mV at 3 sigma (CI run), and the 10 mV
-  bound at vref moves the code by two or three steps between its two signs
-  (CI run).
-- In-phase residual. The array's switches lag as well as drive_n, so the
-  switches were widened until their MSB RonC was 0.037 ns at tt and
-  0.116 ns at ss_cold (array step bench), which still left 4.84 uS at
-  ss_cold with C0 of 6.0 pF (residual bench at ss_cold). A 0.14 pF capacitor
-  across drive_n's R1 now leads drv_n by about 0.5 degree at 9.88 MHz, which
-  offsets the switch lag in proportion to the selected array. drv_n then
-  leads drv by at most 0.37 degree, and the worst inphase_us is 1.14 uS at
-  ss_cold with C0 of 6.0 pF (CI run), against the 5 uS row.
-- Peak detector. Its slope from TIA amplitude to det is 0.77 at tt
-  (peakdet_gain at tt), under the plan's 0.8, because Rz was halved to keep
-  the loop stable at the peak charging current. The sensitivity reads 2.77
-  mV/kOhm at tt and 2.46 at ss_cold (CI run).
-- Noise. The drivers use 1 kOhm networks, so the input noise is 5.46
-  pA/rtHz at tt and 6.79 at ss (CI run). The TIA's mirror is now its
-  largest part.
-- Power. The readout takes 11.5 mW at tt (CI run) against the 18 mW limit.
-  The TIA draws 2.02 mA (tia bench at tt, CI run) and each driver about
-  2.0 mA (transient of the drivers in the readout at tt, outside CI).
+- Array range. The extracted array spans 2.36 to 7.11 pF at tt, 2.73 to
+  8.21 pF at ss and 2.03 to 6.11 pF at ff, in mean steps of 37.3, 43.1 and
+  32.1 fF (CI run, array_steps). The fixed part is 63 units, not the 69 of
+  the plan, because Magic adds about 2.5 fF of wiring a unit and 69 units put
+  the bottom of the range above 3.0 pF through drive_n at ss. drive_n's gain
+  over drive_p's is 1.044 (ff) to 1.049 (ss_cold) at 5 MHz and 1.038 at ff,
+  1.62 V, 85 C (CI run, drive_match), so the top at ff is 6.38 pF against the
+  6.01 pF that 6.0 pF needs.
+- Residual. The offset bound moves the code by two or three steps between
+  its two signs, about 45 fF each way, and the centred quantisation adds
+  -22 to +17 fF at tt. The worst case in the CI run is 64.8 fF at ff with
+  3.0 pF and +10 mV, against the 150 fF limit, and 89.0 fF at ff, 1.62 V,
+  85 C. The 60 fF stretch row misses at 2 of 24 points. The offset measured
+  6.2 mV at tt and 7.0 mV at ss_cold at 3 sigma (CI run). At about 4.5 fF
+  per mV, injecting that measured bound in place of the offset row's 10 mV
+  would bring the worst case near 56 fF (an estimate, not run), but the
+  residual bench adds the row's bound, as the offset row states.
+- In-phase residual. The lead capacitor across drive_n's R1 offsets the
+  array switches' lag, and the worst inphase_us is 1.57 uS at ss_cold with
+  3.0 pF (CI run) against the 5 uS row.
+- Harmonics. The class-AB output stages leave drive_n with 0.1 to 0.3 mV of
+  second harmonic and drive_p with 0.5 to 1.1 mV, which comes from its input
+  common mode. At the comparator's sampling instant the TIA output carries at
+  most 1.47 mV (CI run), under a quarter step, and every calibration of the CI
+  run without mismatch ended on the floor of the linear balance.
+- Peak detector. Its slope from TIA amplitude to det is 0.78 at tt and 0.74
+  at ss_cold (peakdet_gain, fed from the bias cell). The sensitivity reads
+  2.82 mV/kOhm at tt and 2.66 at ss (CI run).
+- Noise. The TIA's first stage carries twice the current of the first cut,
+  with a filtered bias, so the input noise with the pads is 5.23 pA/rtHz at
+  tt and 6.46 at ss (CI run).
+- Power. The readout takes 12.7 mW at tt (CI run) against the 18 mW limit.
+  The TIA draws 2.89 mA at tt (tia bench, CI run).
 - CPU time. One calibration transient (8.3 us of the whole readout on
-  transistors with the logic under d_cosim) took 62.5 s of one core at tt
-  (cal bench at tt, calibration_cpu_s, on an otherwise idle machine) and
-  92.6 s in the CI run, with every core busy. Each residual run holds two of
-  them and each sense run one, with two 3 us measurements. The whole of
-  .ci/run took about 15 minutes on 8 cores, of which the specification rows
-  took 456 s.
+  transistors with the merged array and the logic under d_cosim) took 50 to
+  72 s of one core in the CI run, with every core busy. A CI run holds 50 of
+  them: 18 in the cal bench (12 corners and C0, 6 mismatch samples), 28 in
+  the residual bench (two offset signs at 14 points) and 4 in sense. The
+  readout configuration took 10.4 minutes on 8 cores.
+
+## Range crossings
+
+Each block's shortest bench and the calibration were run once at the
+crossings that the specification's ranges allow: slow and cold, fast and hot
+at low supply, and the passives against the transistors. doc/crossings.md
+holds every figure of that run (`make crossings`, outside CI). The calibration
+at ff, 1.62 V and 85 C, where the first drive amplifier ran out of range, is
+kept as project rows run by CI.
 
 ## Files
 
@@ -199,7 +274,8 @@ with `signoff sim` at the corner given, on the schematics.
 | xschem/ | leaf schematics and the project's xschemrc |
 | spice/ | drive_p, drive_n, readout and sar_logic |
 | rtl/ | sar_cal, sar_cosim and their make rules |
-| bench/ | ngspice decks, the Tcl calibration benches and their measurement code (measure.tcl) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the array's layout script, its extraction merge and their make rules |
+| bench/ | ngspice decks, the Tcl calibration benches and their measurement code (measure.tcl), the crossing corners and the sweep script |
+| signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | the project's own tests, test inputs (cases) and planted faults (faults) |
-| doc/ | the design review table and the notes on design failures |
+| doc/ | the design review, the crossing and centring tables, the notes on design failures and the plots |
