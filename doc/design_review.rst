@@ -365,8 +365,9 @@ clock phases measured); they are answered from the project's runs.
      - medium
      - The centring cell is the kit's smallest MIM (2 x 2 um, 10.3 fF at tt
        extracted), near the half step less 11.3 fF that centres the error.
-     - make centring (doc/centring.md); failure note "Centring cell sized
-       at half a step".
+     - make centring (doc/centring.md): across one step at tt the
+       residual runs from -17.4 to +17.6 fF with a mean of +0.8 fF; failure
+       note "Centring cell sized at half a step".
    * - CR6
      - A drive phase split of 1.4 degrees at 5 MHz, read from the two clock
        phases of the first cut, would leave 12.5 to 18 uS in phase at

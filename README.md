@@ -40,13 +40,13 @@ signoff/array.toml` in the same CI run.
 | Residual C0, offset bound at both signs (residual) | at most 150 fF | 64.8 fF | ff, 3.0 pF, +10 mV | extracted array |
 | Residual C0, stretch (residual_stretch) | at most 60 fF | 64.8 fF, 2 of 24 over | ff, 3.0 pF | extracted array |
 | Clocks from reset release to done (cal_clocks) | at most 64 | 23 | every corner | extracted array |
-| TIA and comparator offset, 3 sigma of 30 (offset) | within 10 mV | 6.2 mV | tt | schematic |
+| TIA and comparator offset, 3 sigma of 30 (offset) | within 10 mV | 6.2 mV | tt | extracted array |
 | Sensitivity, 37 to 41 kOhm (sensitivity) | at least 1.8 mV/kOhm | 2.66 mV/kOhm | ss | extracted array |
 | TIA transimpedance at 9.88 MHz (tia_zt) | at least 7.5 kOhm | 11.2 kOhm | ss | extracted array |
 | TIA phase margin (tia_pm) | at least 55 deg | 87.8 deg | ss_cold | extracted array |
 | Input current noise (noise) | at most 8 pA/rtHz | 6.46 pA/rtHz | ss | extracted array |
 | Input current noise, stretch (noise_stretch) | at most 4 pA/rtHz | 6.46 pA/rtHz | ss | extracted array |
-| drive_p phase margin (drive_p_pm) | at least 55 deg | 69.2 deg | ff | schematic |
+| drive_p phase margin (drive_p_pm) | at least 55 deg | 69.2 deg | ff | extracted array |
 | drive_n phase margin (drive_n_pm) | at least 55 deg | 61.0 deg | ff | extracted array |
 | Peak detector phase margin (peakdet_pm) | at least 45 deg | 80.7 deg | ss_cold | schematic |
 | Bias current after the supply ramp (startup_current) | at least 5 uA | 17.1 uA | ss_cold | schematic |
@@ -56,7 +56,7 @@ signoff/array.toml` in the same CI run.
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL |
 | Step error of the array (array_step_error, array configuration) | at most 10 fF | 4.17 fF | ss_cold | extracted array |
 | In-phase conductance (inphase, project row) | at most 5 uS | 1.57 uS | ss_cold, 3.0 pF | extracted array |
-| Offset at ss_cold and ff (offset_corners, project row) | within 10 mV | 7.0 mV | ss_cold | schematic |
+| Offset at ss_cold and ff (offset_corners, project row) | within 10 mV | 7.0 mV | ss_cold | extracted array |
 | Residual with mismatch, 6 samples (cal_mismatch, project row) | at most 150 fF | 21.7 fF | tt, 6.0 pF | extracted array |
 | In-phase conductance with mismatch (cal_mismatch_conductance, project row) | within 5 uS | -1.20 uS | tt, 6.0 pF | extracted array |
 | Search against the linear balance (search_balance, project row) | at most 0.25 step | 0 | every corner and C0 | extracted array |
@@ -71,9 +71,9 @@ signoff/array.toml` in the same CI run.
 | Model agreement, fr and Q (model_agreement, sweep_fr, sweep_q) | 5%, 9.830 to 9.928 MHz, 34.3 to 63.7 | not built | | pending |
 | Flow routing and slack (flow_route and four slacks) | 0, and no negative slack | not built | | pending |
 
-The two stretch rows are printed and gate nothing. signoff marks the rows of
-the readout configuration as met on the schematic, because that configuration
-is of kind models; the From column says which netlist each bench held. The
+The two stretch rows are printed and gate nothing. signoff's table says "met
+on the schematic" for the rows of the readout configuration, and the From
+column says whether the bench held the extracted array. The
 rows that are not built stand in signoff/pending with their reasons, with the
 parts that are not built yet (the model, the logic's flow and the model's
 planted fault).
@@ -167,7 +167,9 @@ residual would lie between -11.3 fF and one step less 11.3 fF. done switches
 in the centring cell (10.3 fF at tt, 0.27 to 0.29 of a step over the corners),
 which moves that interval close to symmetric about zero. At zero offset the
 calibrations of the CI run left -10.4 to +16.1 fF over the four corners and
-three C0 (cal bench), and doc/centring.md shows the spread across one step.
+three C0 (cal bench). Across one step at tt near 4.15 pF the residual runs
+from -17.4 to +17.6 fF with a mean of +0.8 fF (`make centring`,
+doc/centring.md).
 
 The cal bench also repeats the search on the linear circuit: the readout's
 operating point and AC points at 5 MHz, sampled at the clock instant. It
@@ -243,8 +245,9 @@ others name their bench, run with `signoff sim` at the corner given.
   common mode. At the comparator's sampling instant the TIA output carries at
   most 1.47 mV (CI run), under a quarter step, and every calibration of the CI
   run without mismatch ended on the floor of the linear balance.
-- Peak detector. Its slope from TIA amplitude to det is 0.78 at tt and 0.74
-  at ss_cold (peakdet_gain, fed from the bias cell). The sensitivity reads
+- Peak detector. Its slope from TIA amplitude to det is 0.78 at tt and 0.73
+  at ss_cold (peakdet_gain at tt, and make crossings at ss_cold, fed from the
+  bias cell). The sensitivity reads
   2.82 mV/kOhm at tt and 2.66 at ss (CI run).
 - Noise. The TIA's first stage carries twice the current of the first cut,
   with a filtered bias, so the input noise with the pads is 5.23 pA/rtHz at
