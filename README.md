@@ -259,7 +259,8 @@ others name their bench, run with `signoff sim` at the corner given.
   72 s of one core in the CI run, with every core busy. A CI run holds 50 of
   them: 18 in the cal bench (12 corners and C0, 6 mismatch samples), 28 in
   the residual bench (two offset signs at 14 points) and 4 in sense. The
-  readout configuration took 10.4 minutes on 8 cores.
+  whole of .ci/run took 14 min 24 s on 8 cores in a clean clone with an empty
+  HOME (78 CPU-minutes), against the 30-minute aim.
 
 ## Range crossings
 
