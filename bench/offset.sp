@@ -3,7 +3,7 @@ TIA and comparator offset at the comparator input, one mismatch sample
 .include ../spice/drive_p.spice
 .include ../spice/drive_n.spice
 
-.param ref_offset=0
+.param ref_offset=0 c0_value=4.15p
 
 * SUPPLIES AND REFERENCES
 vsup vdd 0 {vdd}
@@ -18,15 +18,7 @@ xbias vdd 0 ib_drp ib_drn ib_tia ib_pd bias
 * TIA WITH ITS INPUT LOAD
 * The input has no DC path apart from Rf, so out settles at vcm plus the TIA offset.
 xtia vdd 0 ib_tia vcm in out out tia
-vsine sine_source 0 {vdd/2}
-rsine sine_source sine 50
-xdrive_p vdd 0 ib_drp vcm sine drv drv drive_p
-xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n
-c0 drv in 4.15p
-xarr vdd 0 vcm drv_n in vdd vdd vdd vdd vdd vdd vdd vdd array
-cpad_drv drv 0 2p
-cpad_sense in 0 2p
-xpeakdet vdd 0 ib_pd vcm out pd_drain pd_drain det peakdet
+.include ../bench/tia_loads.inc
 
 * REFERENCE
 * vref is tied to vcm through the host's 1 kOhm and decoupled on chip as in the readout.

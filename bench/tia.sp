@@ -18,22 +18,14 @@ xbias vdd 0 ib_drp ib_drn ib_tia ib_pd bias
 vbias_tia ib_tia tia_bias 0
 xtia vdd_tia 0 tia_bias vcm in out out tia
 
-* INPUT LOAD
-* C0 and the array return to the drivers' outputs, and drv and the TIA input carry 2 pF of pad.
-vsine sine_source 0 {vdd/2}
-rsine sine_source sine 50
-xdrive_p vdd 0 ib_drp vcm sine drv drv drive_p
-xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n
-c0 drv in 6.0p
-xarr vdd 0 vcm drv_n in vdd vdd vdd vdd vdd vdd vdd vdd array
-cpad_drv drv 0 2p
-cpad_sense in 0 2p
+* LOADS
+.param c0_value=6.0p
+.include ../bench/tia_loads.inc
 
 * OUTPUT LOAD
 vref ref 0 {vdd/2}
 xcmp vdd 0 0 out ref cmp comparator
 xbuf cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
-xpeakdet vdd 0 ib_pd vcm out pd_drain pd_drain det peakdet
 
 * TEST CURRENT
 iin 0 in dc 0 ac 1

@@ -20,22 +20,14 @@ xtia vdd 0 ib_tia vcm in out fb tia
 vprobe out fb dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
-* INPUT LOAD
-* C0 and the array return to the drivers' outputs, and drv and the TIA input carry 2 pF of pad.
-vsine sine_source 0 {vdd/2}
-rsine sine_source sine 50
-xdrive_p vdd 0 ib_drp vcm sine drv drv drive_p
-xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n
-c0 drv in 6.0p
-xarr vdd 0 vcm drv_n in vdd vdd vdd vdd vdd vdd vdd vdd array
-cpad_drv drv 0 2p
-cpad_sense in 0 2p
+* LOADS
+.param c0_value=6.0p
+.include ../bench/tia_loads.inc
 
 * OUTPUT LOAD
 vref ref 0 {vdd/2}
 xcmp vdd 0 0 out ref cmp comparator
 xbuf cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
-xpeakdet vdd 0 ib_pd vcm out pd_drain pd_drain det peakdet
 
 .control
 save v(out) i(vprobe)
