@@ -36,7 +36,7 @@ tran 0.2n 6u 0 1n
 meas tran det_low_average avg v(det) from=3.976u to=6u
 meas tran supply find v(vdd) at=1u
 set low = "$&det_low_average"
-set middle = "$&supply"
+set supply_level = "$&supply"
 
 * 37 KOHM
 alterparam amplitude=0.135
@@ -46,7 +46,7 @@ tran 0.2n 6u 0 1n
 meas tran det_high_average avg v(det) from=3.976u to=6u
 
 let gain = (det_high_average - $low)/0.013
-let offset_mv = ($low - $middle/2 - gain*0.122)*1e3
+let offset_mv = ($low - $supply_level/2 - gain*0.122)*1e3
 echo "gain = $&gain"
 echo "offset_mv = $&offset_mv"
 .endc
