@@ -7,9 +7,12 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 C0 ?= 4.15p
 CORNER ?= tt
 
-.PHONY: all netlist rtl cal crossings centring plots test clean
+MODULES := drive array tia peakdet
+OSDI := $(patsubst %,build/model/%.osdi,$(MODULES))
 
-all: netlist rtl
+.PHONY: all netlist rtl osdi check-corner cal model sweep crossings centring plots test clean
+
+all: netlist rtl osdi
 
 CORNERS = $(shell awk '/^\[\[corner\]\]/ {inside = 1; next} inside && /^name/ {gsub(/[" ]/, ""); sub(/name=/, ""); print; inside = 0}' signoff/readout.limits.toml)
 
@@ -25,11 +28,32 @@ build/xschem/%.spice: xschem/%.sch
 build/xschem/array.spice: xschem/array_bit.sch xschem/array_bit.sym
 
 # CALIBRATION AT ONE CORNER
-cal:
+check-corner:
 	@if [ -z "$(filter $(CORNER),$(CORNERS))" ] || [ "$(words $(CORNER))" != 1 ]; then \
-		echo "make cal: unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; fi
+		echo "make $(MAKECMDGOALS): unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; fi
+
+cal: check-corner
 	@$(MAKE) --no-print-directory all
 	signoff sim -j 1 signoff/readout.toml cal --corner $(CORNER) --samples 0 --at c0=$(C0) --out build/cal/$(CORNER)
+
+# MODEL
+osdi: $(OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
+
+# The model bench calibrates on transistors for the code, takes the blocks'
+# parameters at the corner and compares the detector at resonance.
+model: check-corner all
+	signoff sim -j 1 signoff/readout.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# The model's sweep alone at one C0, with its curve in build/sweep.
+sweep: check-corner all
+	signoff sim -j 1 signoff/readout.toml sweep --corner $(CORNER) --samples 0 --at c0=$(C0) --out build/sweep/$(CORNER)
+	@curve=$$(ls build/sweep/$(CORNER)/spec/sweep/*/sweep.txt 2>/dev/null | head -n 1); \
+		[ -n "$$curve" ] || { echo "make sweep: the sweep bench wrote no curve" >&2; exit 1; }; \
+		cp "$$curve" build/sweep/sweep.txt; head -n 1 build/sweep/sweep.txt
 
 # SWEEPS OUTSIDE CI
 # crossings runs the short benches and the calibration at the range crossings,

@@ -338,17 +338,17 @@ proc readout::static_balance {c0 delay} {
 }
 
 # DETECTOR
-# det averaged over the last 20 periods of a 3 us run at 9.88 MHz at a code.
+# det averaged over the last 20 periods of a 3 us run at 9.88 MHz at a code,
+# or of a longer run where the level itself is compared.
 # An AC run first gives the Cm voltage, the sine's phase then starts the
 # motional current at zero, and .ic sets Cm and the hold capacitor, so the
 # run needs no ring-up.
-proc readout::detector {c0 rm code} {
+proc readout::detector {c0 rm code {stop 3e-6}} {
     variable measure_frequency
     variable cm
     variable amplitude
     set f $measure_frequency
     set omega [expr {2.0 * acos(-1) * $f}]
-    set stop 3e-6
     set window [expr {$stop - 20.0 / $f}]
 
     # STEADY STATE OF THE MOTIONAL BRANCH
@@ -377,6 +377,20 @@ proc readout::detector {c0 rm code} {
         ".tran 0.2n $stop 0 1n" \
         ".meas tran det_average avg v(det) from=$window to=$stop"] \n]
     return [lindex [measure::pick [simulate detector_$rm $text] det_average] 0]
+}
+
+# det with the drive off, from the operating point, where the hold capacitor
+# sits at the detector's own offset above the TIA's output.
+proc readout::drive_off {c0 code} {
+    variable measure_frequency
+    set text [join [list [head "detector with the drive off"] \
+        [fixture $c0 $measure_frequency] [bits $code] "vclock clk 0 0" \
+        ".control" \
+        "op" \
+        "let det_off = v(det)" \
+        "print det_off" \
+        ".endc"] \n]
+    return [lindex [measure::pick [simulate drive_off $text] det_off] 0]
 }
 
 # RESIDUAL

@@ -28,4 +28,4 @@ pex: merged
 	@$(MAKE) --no-print-directory cal
 
 # Every calibration simulates the drawn array.
-cal: merged
+cal model sweep: merged

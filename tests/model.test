@@ -1,0 +1,168 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. model model.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= abs($tolerance)}
+}
+
+# COMPLEX HELPERS
+proc multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set den [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $den}] [expr {($ai * $br - $ar * $bi) / $den}]
+}
+
+# One-pole amplifier's complex gain.
+proc one_pole {gain pole frequency} {
+    divide [list $gain 0.0] [list 1.0 [expr {$frequency / $pole}]]
+}
+
+# Output and input voltages for 1 A into the input of Rf parallel Cf around
+# A = A0 / (1 + jf/fp), with Ct the whole capacitance at the input.
+proc tia_response {rf cf gain pole total frequency} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set a [divide [list $gain 0.0] [list 1.0 [expr {$frequency / $pole}]]]
+    set feedback [multiply [list [expr {1.0 / $rf}] [expr {$omega * $cf}]] [list [expr {1.0 + [lindex $a 0]}] [lindex $a 1]]]
+    set admittance [list [lindex $feedback 0] [expr {[lindex $feedback 1] + $omega * $total}]]
+    set input [divide {1.0 0.0} $admittance]
+    set output [multiply $a $input]
+    list [list [expr {-[lindex $output 0]}] [expr {-[lindex $output 1]}]] $input
+}
+
+proc tia_case {rf cf gain pole total} {
+    lassign [tia_response $rf $cf $gain $pole $total 9.88e6] zt zin
+    lassign [tia_response $rf $cf $gain $pole $total 10e3] low
+    list $zt $zin [lindex $low 0]
+}
+
+# DRIVE FIT
+test drive-known {gain 0.93 and a 45 MHz pole come back} -body {
+    set fit [model::fit_drive {*}[one_pole 0.93 45e6 9.88e6] 9.88e6]
+    list [near [dict get $fit gain] 0.93 1e-6] [near [dict get $fit pole] 45e6 1e3]
+} -result {1 1}
+
+test drive-inverting {an inverting driver gets a negative gain and the same pole} -body {
+    set fit [model::fit_drive {*}[one_pole -0.91 30e6 9.88e6] 9.88e6]
+    list [near [dict get $fit gain] -0.91 1e-6] [near [dict get $fit pole] 30e6 1e3]
+} -result {1 1}
+
+test drive-lead {a response that leads fits no pole} -body {
+    lassign [one_pole 0.93 45e6 9.88e6] re im
+    model::fit_drive $re [expr {-$im}] 9.88e6
+} -returnCodes error -match glob -result {*fits no single pole}
+
+test drive-frequency {the frequency enters the pole: a wrong one misses by its ratio} -body {
+    set fit [model::fit_drive {*}[one_pole 0.93 45e6 9.88e6] 5e6]
+    near [dict get $fit pole] [expr {45e6 * 5e6 / 9.88e6}] 1e3
+} -result 1
+
+# RETURNED CURRENT
+test return-known {0.5 mS from the input and 0.45 mS from the output come back} -body {
+    set output {0.92 -0.053}
+    set returned_re [expr {0.5e-3 + 0.45e-3 * 0.92}]
+    set returned_im [expr {0.45e-3 * -0.053}]
+    set fit [model::fit_return $returned_re $returned_im {*}$output]
+    list [near [dict get $fit gin] 0.5e-3 1e-9] [near [dict get $fit gout] 0.45e-3 1e-9]
+} -result {1 1}
+
+test return-leading {a returned current that leads the output is refused} -body {
+    model::fit_return 0.9e-3 [expr {0.45e-3 * 0.053}] 0.92 -0.053
+} -returnCodes error -match glob -result {*does not give}
+
+test return-no-lag {an output without lag cannot part the current} -body {
+    model::fit_return 0.9e-3 0.0 0.92 0.0
+} -returnCodes error -match glob -result {*no lag*}
+
+# TIA FIT
+test tia-known {Rf, Cf, the op-amp's gain and pole and the input capacitance come back} -body {
+    lassign [tia_case 18e3 1.1e-12 146 3.6e6 10.6e-12] zt zin low
+    set fit [model::fit_tia $zt $zin $low 9.88e6 10.1e-12]
+    list [near [dict get $fit rf] 18e3 20] [near [dict get $fit cf] 1.1e-12 1e-15] \
+        [near [dict get $fit gain] 146 0.1] [near [dict get $fit pole] 3.6e6 1e3] \
+        [near [dict get $fit cin] 0.5e-12 1e-15]
+} -result {1 1 1 1 1}
+
+test tia-other {a second TIA with a faster op-amp and less capacitance} -body {
+    lassign [tia_case 22e3 0.8e-12 300 1.5e6 7.3e-12] zt zin low
+    set fit [model::fit_tia $zt $zin $low 9.88e6 7.0e-12]
+    list [near [dict get $fit cf] 0.8e-12 1e-15] [near [dict get $fit gain] 300 0.3] \
+        [near [dict get $fit pole] 1.5e6 1e3] [near [dict get $fit cin] 0.3e-12 1e-15]
+} -result {1 1 1 1}
+
+test tia-outside {capacitance outside the TIA is not counted as its own} -body {
+    lassign [tia_case 18e3 1.1e-12 146 3.6e6 10.6e-12] zt zin low
+    set fit [model::fit_tia $zt $zin $low 9.88e6 9.1e-12]
+    near [dict get $fit cin] 1.5e-12 1e-15
+} -result 1
+
+test tia-too-much-outside {more capacitance outside than the input holds is refused} -body {
+    lassign [tia_case 18e3 1.1e-12 146 3.6e6 10.6e-12] zt zin low
+    model::fit_tia $zt $zin $low 9.88e6 12e-12
+} -returnCodes error -match glob -result {*input capacitance of -*}
+
+test tia-non-inverting {a low-frequency transimpedance of the wrong sign is refused} -body {
+    lassign [tia_case 18e3 1.1e-12 146 3.6e6 10.6e-12] zt zin low
+    model::fit_tia $zt $zin [expr {-$low}] 9.88e6 10.1e-12
+} -returnCodes error -match glob -result {*does not invert}
+
+test tia-extra-pole {an op-amp past 90 degrees of lag fits no single pole} -body {
+    lassign [tia_case 18e3 1.1e-12 146 3.6e6 10.6e-12] zt zin low
+    lassign $zin re im
+    model::fit_tia $zt [list [expr {-$re}] [expr {-$im}]] $low 9.88e6 10.1e-12
+} -returnCodes error -match glob -result {*fits no single pole}
+
+test tia-zero {a zero input voltage is refused} -body {
+    lassign [tia_case 18e3 1.1e-12 146 3.6e6 10.6e-12] zt zin low
+    model::fit_tia $zt {0.0 0.0} $low 9.88e6 10.1e-12
+} -returnCodes error -match glob -result {*is zero}
+
+# PEAK DETECTOR FIT
+test peakdet-known {the fitted line through the model's own line meets the block's at both amplitudes} -body {
+    # model alone at slope 1: average = 0.97 * amplitude - 2 mV
+    set low 0.122
+    set high 0.135
+    set fit [model::fit_peakdet 0.95 -0.010 [expr {0.97 * $low - 0.002}] [expr {0.97 * $high - 0.002}] $low $high]
+    set slope [dict get $fit slope]
+    set offset [dict get $fit offset]
+    set results {}
+    foreach amplitude [list $low $high] {
+        set model [expr {0.97 * ($offset + $slope * $amplitude) - 0.002}]
+        lappend results [near $model [expr {-0.010 + 0.95 * $amplitude}] 1e-9]
+    }
+    lappend results [near $slope [expr {0.95 / 0.97}] 1e-9]
+} -result {1 1 1}
+
+test peakdet-order {amplitudes that do not rise are refused} -body {
+    model::fit_peakdet 0.95 -0.010 0.13 0.118 0.135 0.122
+} -returnCodes error -match glob -result {*not rising}
+
+test peakdet-own-slope {a model detector with half its slope is refused} -body {
+    model::fit_peakdet 0.95 -0.010 0.061 0.0675 0.122 0.135
+} -returnCodes error -match glob -result {*out of reason}
+
+# DETECTOR ERROR
+test error-high {a model 10 mV high on a 120 mV signal reads +8.33%} -body {
+    near [model::detector_error 1.030 1.020 0.900] 8.3333 1e-3
+} -result 1
+
+test error-low {a model 10 mV low reads -8.33%, on the transistors' signal} -body {
+    near [model::detector_error 1.010 1.020 0.900] -8.3333 1e-3
+} -result 1
+
+test error-swapped {model and transistors swapped give a different figure} -body {
+    near [model::detector_error 1.020 1.030 0.900] -7.6923 1e-3
+} -result 1
+
+test error-no-signal {a detector not above its drive-off level is refused} -body {
+    model::detector_error 1.0 0.9 0.95
+} -returnCodes error -match glob -result {*not above its level*}
+
+cleanupTests
