@@ -53,6 +53,7 @@ clean:
 
 # LOGIC
 -include rtl/rtl.mk
+-include flow/flow.mk
 
 # ARRAY LAYOUT
 include layout/layout.mk

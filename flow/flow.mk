@@ -1,0 +1,5 @@
+.PHONY: flow
+
+# STOCK OPENROAD FLOW
+flow:
+	tclsh flow/run.tcl build/flow

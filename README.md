@@ -69,14 +69,16 @@ signoff/array.toml` in the same CI run.
 | Residual at ff, 1.62 V, 85 C (residual_fast_hot_low, project row) | at most 150 fF | 89.0 fF | 6.0 pF, +10 mV | extracted array |
 | Drive match and compression at ff, 1.62 V, 85 C (four project rows) | 0.75 deg, 0.2%, 0.2% | 0.16 deg, 0.055%, 0.093% | | extracted array |
 | Model agreement, fr and Q (model_agreement, sweep_fr, sweep_q) | 5%, 9.830 to 9.928 MHz, 34.3 to 63.7 | not built | | pending |
-| Flow routing and slack (flow_route and four slacks) | 0, and no negative slack | not built | | pending |
+| Routing violations after the flow (flow_route) | 0 | 0 | | routed logic |
+| Setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | at least 0 ns | 19.37 ns | slow | routed logic |
+| Hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.197 ns | fast | routed logic |
 
-The two stretch rows are printed and gate nothing. signoff's table says "met
+The flow rows come from one `signoff sim signoff/readout.toml flow` outside
+the CI run. The two stretch rows are printed and gate nothing. signoff's table says "met
 on the schematic" for the rows of the readout configuration, and the From
 column says whether the bench held the extracted array. The
 rows that are not built stand in signoff/pending with their reasons, with the
-parts that are not built yet (the model, the logic's flow and the model's
-planted fault).
+parts that are not built yet (the model and the model's planted fault).
 
 ![Calibration at tt](doc/plots/calibration.png)
 
@@ -101,11 +103,13 @@ make pex                       # the merged extraction, then make cal on it
 make plots                     # the calibration plot and the layout plot
 make crossings                 # short benches and calibrations at the range crossings (doc/crossings.md)
 make centring                  # calibrations across one array step at tt (doc/centring.md)
+make flow                      # sar_cal through the stock OpenROAD flow in build/flow, with its route and slack figures
 ```
 
 The flow needs the SKY130 PDK at PDK_ROOT, xschem, ngspice with its d_cosim
 code model and Icarus's ivlng library, Icarus Verilog, Magic, Netgen, Tcl 8.6,
-make and signoff. make plots also needs gnuplot and KLayout.
+make and signoff. make plots also needs gnuplot and KLayout, and make flow
+needs OpenROAD, Yosys and OpenROAD-flow-scripts at FLOW_HOME.
 
 `make cal` takes C0 in farads with SPICE suffixes (default 4.15p) and one
 of the corners tt, ss, ss_cold and ff (default tt). It netlists the
@@ -215,6 +219,35 @@ against the schematic. Its step error agrees with the full extraction's within
 The planted layout fault (tests/faults/layout_unit_swap.patch) puts one of
 b1's units on b0 in the script, and LVS on the array configuration catches it.
 
+## Logic layout
+
+sar_cal goes through the stock OpenROAD flow for sky130hd (flow/config.mk,
+run by flow/run.tcl) with SystemVerilog read by Yosys's slang frontend. It
+places and routes 22 registers in a 68 um square die at 39% utilisation. The
+flow times two corners in one session, and every delay carries a 5% derate,
+early and late:
+
+| Corner | Liberty | Use |
+|---|---|---|
+| slow | ss, 1.60 V, 100 C | setup |
+| fast | ff, 1.95 V, -40 C | hold |
+
+The clock is the comparator's 200 ns. cmp is given up to 10 ns after the
+rising edge, ten times the comparator's delay at ss, and the outputs keep
+50 ns of the half clock before the next rising edge. rst_n has a 20 ns bound
+and no hold check, because its release passes through the synchroniser.
+Timing is repaired after the tree with the port delays taken from the mean
+clock arrival, to a 0.2 ns margin for setup and hold.
+
+The stock reports give the worst slack of both corners together, so the
+final stage also writes each corner's endpoint tables, and the flow bench
+reads its slacks from them and its violations from the router's metrics. The
+run takes about 90 s on 2 cores. The last one left no routing violation, setup
+slacks of 19.37 ns (slow) and 19.73 ns (fast), which are those of the reset
+bound, and hold slacks of 0.835 ns (slow) and 0.197 ns (fast). The flow's own
+KLayout DRC (`make drc` of OpenROAD-flow-scripts, outside the bench) found no
+violation in its GDS.
+
 ## Budgets
 
 Figures named as the CI run come from the run of the results table; the
@@ -278,6 +311,7 @@ kept as project rows run by CI.
 | xschem/ | leaf schematics and the project's xschemrc |
 | spice/ | drive_p, drive_n, readout and sar_logic |
 | rtl/ | sar_cal, sar_cosim and their make rules |
+| flow/ | the OpenROAD flow's configuration, constraints and hooks, its run script and its report reader |
 | layout/ | the array's layout script, its extraction merge and their make rules |
 | bench/ | ngspice decks, the Tcl calibration benches and their measurement code (measure.tcl), the crossing corners and the sweep script |
 | signoff/ | the two configurations, the locked limits and the pending list |
