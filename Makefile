@@ -62,10 +62,12 @@ crossings centring: all
 	tclsh bench/sweeps.tcl $@
 
 # PLOTS
-# The calibration plot reruns the deck that make cal leaves, with gnuplot, and
-# the layout plot draws the array's GDS with KLayout.
-plots: cal layout
+# The calibration plot reruns the deck that make cal leaves, the sweep plot
+# draws make sweep's curve, both with gnuplot, and the layout plot draws the
+# array's GDS with KLayout.
+plots: cal layout sweep
 	doc/plots/calibration.sh $(CORNER)
+	doc/plots/sweep.sh
 	klayout -zz -r doc/plots/array_layout.py
 
 # PROJECT TESTS
