@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 C0 ?= 4.15p
 CORNER ?= tt
 
-.PHONY: all netlist rtl cal crossings centring plots test clean
+.PHONY: all netlist rtl cal crossings centring margins plots datasheet test clean
 
 all: netlist rtl
 
@@ -33,8 +33,9 @@ cal:
 
 # SWEEPS OUTSIDE CI
 # crossings runs the short benches and the calibration at the range crossings,
-# centring the calibration across one array step; each writes its doc/ table.
-crossings centring: all
+# centring the calibration across one array step, and margins the calibration
+# with the clock moved and the sine pin's impedance; each writes its doc/ table.
+crossings centring margins: all
 	tclsh bench/sweeps.tcl $@
 
 # PLOTS
@@ -43,6 +44,18 @@ crossings centring: all
 plots: cal layout
 	doc/plots/calibration.sh $(CORNER)
 	klayout -zz -r doc/plots/array_layout.py
+
+# DATASHEET PLOTS
+# The TIA's transimpedance from its block bench's circuit at every corner, and
+# det against Rm at tt with the calibrated code, each drawn with gnuplot.
+datasheet: all
+	rm -rf build/datasheet
+	for corner in $(CORNERS); do \
+		signoff sim -j 1 signoff/readout.toml transimpedance --corner $$corner --samples 0 --out build/datasheet/transimpedance/$$corner || exit 1; \
+	done
+	signoff sim -j 1 signoff/readout.toml detector_sweep --corner tt --samples 0 --out build/datasheet/detector
+	doc/plots/transimpedance.sh $(CORNERS)
+	doc/plots/detector.sh
 
 # PROJECT TESTS
 test: all

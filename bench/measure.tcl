@@ -256,3 +256,19 @@ proc measure::steady_start {current_re current_im capacitor_re capacitor_im ampl
     set voltage [expr {$amplitude * ($capacitor_re * cos($shift) - $capacitor_im * sin($shift))}]
     return [list [expr {fmod($phase * $degrees + 720.0, 360.0)}] $voltage]
 }
+
+# SINE SOURCE
+
+# Amplitude that a source must have behind its series resistance to put the
+# given amplitude on a pin of impedance {re im} in ohm.
+proc measure::source_amplitude {pin impedance source} {
+    if {[llength $impedance] != 2} {
+        error "an impedance is a real and an imaginary part: got '$impedance'"
+    }
+    lassign [lmap value $impedance {number $value "impedance part"}] re im
+    if {$re == 0.0 && $im == 0.0} {
+        error "a pin of zero impedance takes no voltage"
+    }
+    set source [number $source "source resistance"]
+    return [expr {[number $pin amplitude] * hypot($re + $source, $im) / hypot($re, $im)}]
+}

@@ -8,7 +8,9 @@ file mkdir $out
 # RUN LISTS
 # crossings: each block's shortest bench and the calibration at the range
 # crossings. centring: calibrations at tt across one array step near 4.15 pF,
-# which show where the centring cell puts the quantisation error.
+# which show where the centring cell puts the quantisation error. margins:
+# calibrations with the comparator clock 5 ns early and late, and the sine
+# pin's impedance at the four corners.
 set runs {}
 switch -- $plan {
     crossings {
@@ -28,8 +30,27 @@ switch -- $plan {
             lappend runs [list cal tt c0=[format %.4g [expr {4.15e-12 + $step * 4.6e-15}]]]
         }
     }
+    margins {
+        set config signoff/readout.toml
+        set jobs 4
+        foreach corner {tt ss ss_cold ff} {
+            lappend runs [list sine_input $corner {}]
+        }
+        foreach corner {tt ss_cold} {
+            foreach c0 {3.0e-12 4.15e-12 6.0e-12} {
+                foreach shift {-5e-9 0 5e-9} {
+                    lappend runs [list clock_margin $corner [list c0=$c0 shift=$shift]]
+                }
+            }
+            foreach offset {0.010 -0.010} {
+                foreach shift {-5e-9 0 5e-9} {
+                    lappend runs [list clock_margin $corner [list c0=4.15e-12 shift=$shift offset=$offset]]
+                }
+            }
+        }
+    }
     default {
-        error "unknown plan '$plan': crossings or centring"
+        error "unknown plan '$plan': crossings, centring or margins"
     }
 }
 
@@ -39,8 +60,8 @@ proc start {run} {
     lassign $run bench corner at
     set folder $out/[join [list $bench $corner {*}[string map {= _} $at]] _]
     set command [list signoff sim $config $bench --corner $corner --samples 0 --out $folder]
-    if {$at ne ""} {
-        lappend command --at $at
+    foreach setting $at {
+        lappend command --at $setting
     }
     return [open "|$command 2>@1" r]
 }
@@ -57,6 +78,170 @@ for {set first 0} {$first < [llength $runs]} {incr first $jobs} {
     }
 }
 
+# MARGINS TABLES
+# The figures of one run from the line that signoff prints for it, as a dict,
+# or an empty dict when that line holds anything but figures.
+proc figures {bench corner text} {
+    foreach line [split $text \n] {
+        if {[regexp "^$bench $corner\[^:\]*: (.*)\$" $line -> pairs]} {
+            set found [dict create]
+            foreach pair [split $pairs ,] {
+                if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
+                    return {}
+                }
+                dict set found $name $value
+            }
+            return $found
+        }
+    }
+    return {}
+}
+
+# One setting of a run's --at list, or its default.
+proc setting {at name default} {
+    foreach item $at {
+        if {[regexp "^$name=(.*)\$" $item -> value]} {
+            return $value
+        }
+    }
+    return $default
+}
+
+# A signed whole number, with zero left bare.
+proc signed {value} {
+    return [expr {round($value) == 0 ? "0" : [format %+.0f $value]}]
+}
+
+# Writes both tables and returns the runs that failed.
+proc margins_table {handle results when commit} {
+    set margins {}
+    set sines {}
+    set failures {}
+    foreach result $results {
+        lassign $result bench corner at failed text
+        set found [expr {$failed ? {} : [figures $bench $corner $text]}]
+        if {[dict size $found] == 0} {
+            lappend failures [string trim "$bench $corner [join $at { }]"]
+            continue
+        }
+        if {$bench eq "clock_margin"} {
+            set key [list $corner [setting $at c0 {}] [setting $at offset 0]]
+            lappend margins [list $key $found]
+            if {[dict get $found shift_ns] == 0} {
+                set nominal($key) $found
+            }
+        } else {
+            lappend sines [list $corner $found]
+        }
+    }
+
+    puts $handle "# Clock margin and sine input\n"
+    puts $handle "Written by `make margins` (bench/sweeps.tcl) on $when at commit $commit, from\
+`signoff sim signoff/readout.toml` with the clock_margin and sine_input benches. Both simulate\
+the whole readout on transistors, every block from its schematic and the array from its merged\
+extraction. The corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, res and cap high), ss_cold\
+(1.62 V, 0 C, res and cap high) and ff (1.98 V, 0 C, res and cap low).\n"
+
+    # CLOCK MARGIN
+    puts $handle "## Clock margin\n"
+    puts $handle "The comparator clock, reset release included, is moved by the shift from the delay\
+that the calibration computes at each corner and C0 from the drive_p, TIA and filter lags at 5 MHz.\
+The residual is then measured as in the residual bench, at 9.88 MHz with the motional branch\
+removed. No offset is added at vref, except in the rows that add the offset row's bound of 10 mV\
+with each sign. The code change is taken against the computed delay at the same corner, C0 and\
+offset.\n"
+    puts $handle "| Corner | C0 (pF) | Offset (mV) | Shift (ns) | Clock delay (ns) | Code | Code change | Clocks | Residual (fF) | In-phase (uS) |"
+    puts $handle "|---|---|---|---|---|---|---|---|---|---|"
+    set worst [dict create]
+    set moved 0
+    foreach margin $margins {
+        lassign $margin key found
+        lassign $key corner c0
+        set shift [dict get $found shift_ns]
+        set offset [dict get $found offset_mv]
+        set code [expr {int([dict get $found code])}]
+        set residual [dict get $found residual_signed_ff]
+        set change "no reference"
+        if {[info exists nominal($key)]} {
+            set steps [expr {$code - int([dict get $nominal($key) code])}]
+            set change [signed $steps]
+            if {$shift != 0} {
+                set moved [expr {max($moved, abs($steps))}]
+            }
+        }
+        set group [list [expr {$offset == 0 ? "none" : "bound"}] [expr {$shift == 0 ? "computed" : "shifted"}]]
+        if {![dict exists $worst $group] || abs($residual) > abs([lindex [dict get $worst $group] 0])} {
+            dict set worst $group [list $residual "$corner, [format %.2f [expr {$c0 * 1e12}]] pF, [signed $shift] ns, [signed $offset] mV"]
+        }
+        puts $handle [format "| %s | %.2f | %s | %s | %.2f | %d | %s | %d | %+.1f | %+.2f |" \
+            $corner [expr {$c0 * 1e12}] [signed $offset] [signed $shift] [dict get $found sampled_delay_ns] $code $change \
+            [expr {int([dict get $found clocks])}] $residual [dict get $found conductance_us]]
+    }
+    puts $handle ""
+    foreach offset {none bound} words {{With no offset} {With the 10 mV bound at vref}} {
+        if {[dict exists $worst [list $offset shifted]] && [dict exists $worst [list $offset computed]]} {
+            lassign [dict get $worst [list $offset shifted]] shifted where
+            lassign [dict get $worst [list $offset computed]] computed reference
+            puts $handle "$words, the largest residual with the clock 5 ns early or late is\
+[format %.1f [expr {abs($shifted)}]] fF ($where), against [format %.1f [expr {abs($computed)}]] fF\
+with the computed delay ($reference)."
+        }
+    }
+    puts $handle "The largest code change that a shift makes over every row is $moved.\n"
+
+    # SINE INPUT
+    puts $handle "## Sine input\n"
+    puts $handle "The sine pin feeds drive_p's input divider (two 1.0 kOhm res_high_po to vcm) and\
+drive_n's 1.0 kOhm R1 to its virtual ground in parallel. The bench takes v(sine) over the current\
+that the fixture's 50 ohm source delivers into the pin, at codes 0 and 127 with C0 of 4.15 pF and\
+the resonator connected. The table gives the lower of the two codes' figures and the higher source\
+voltage. The fixture holds no pad capacitance on the sine pin.\n"
+    puts $handle "| Corner | Re Z at 5 MHz (ohm) | Magnitude at 5 MHz (ohm) | Re Z at 9.88 MHz (ohm) | Magnitude at 9.88 MHz (ohm) | Source for 0.5 V at the pin (mV peak) | Pin from 0.5 V at the source (mV peak) |"
+    puts $handle "|---|---|---|---|---|---|---|"
+    set spread 0.0
+    set lowest Inf
+    set highest 0.0
+    set pins {}
+    foreach sine $sines {
+        lassign $sine corner found
+        set cells {}
+        foreach label {5 9p88} {
+            foreach part {re mag} {
+                set code0 [dict get $found ${part}_${label}mhz_code0_ohm]
+                set code127 [dict get $found ${part}_${label}mhz_code127_ohm]
+                set spread [expr {max($spread, abs($code0 - $code127))}]
+                lappend cells [format %.1f [expr {min($code0, $code127)}]]
+                if {$part eq "mag"} {
+                    set lowest [expr {min($lowest, $code0, $code127)}]
+                }
+            }
+        }
+        set host [dict get $found host_mv]
+        if {$host > $highest} {
+            set highest $host
+            set where $corner
+        }
+        lappend pins [expr {250e3 / $host}]
+        puts $handle "| $corner | [join $cells { | }] | [format %.1f $host] | [format %.1f [expr {250e3 / $host}]] |"
+    }
+    puts $handle ""
+    if {[llength $sines] > 0} {
+        puts $handle "Codes 0 and 127 differ by at most [format %.2f $spread] ohm. For 0.5 V peak at the\
+pin, the host must supply [format %.0f $highest] mV peak (open circuit) behind 50 ohm, the most over\
+the corners ($where), and about [format %.2f [expr {0.5 / $lowest * 1e3}]] mA peak flows into the pin.\
+The project's benches put 0.5 V peak at the source, so their pin sees\
+[format %.0f [tcl::mathfunc::min {*}$pins]] to [format %.0f [tcl::mathfunc::max {*}$pins]] mV peak.\n"
+    }
+
+    if {[llength $failures] > 0} {
+        puts $handle "These runs failed or printed no figures, and are missing above:\n"
+        foreach failure $failures {
+            puts $handle "- $failure"
+        }
+    }
+    return $failures
+}
+
 # TABLE
 set titles {crossings {Range crossings} centring {Centring of the quantisation error}}
 set intros {
@@ -66,6 +251,19 @@ set intros {
 set when [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set commit [string trim [exec git rev-parse --short HEAD]]
 set handle [open doc/$plan.md w]
+
+# The margins plan writes its own tables and fails when a run did.
+if {$plan eq "margins"} {
+    set failures [margins_table $handle $results $when $commit]
+    close $handle
+    puts "wrote doc/$plan.md"
+    if {[llength $failures] > 0} {
+        puts stderr "[llength $failures] runs failed: [join $failures {; }]"
+        exit 1
+    }
+    exit 0
+}
+
 puts $handle "# [dict get $titles $plan]\n"
 puts $handle "Written by `make $plan` (bench/sweeps.tcl) on $when at commit $commit, from\
 `signoff sim $config` on the schematics of every block but the array, whose extracted layout\

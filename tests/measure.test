@@ -298,4 +298,26 @@ test steady-lag {a current lagging by 30 degrees advances the sine by 30} -body 
     near $phase 30.0 1e-9
 } -result 1
 
+# SINE SOURCE
+test source-matched {a 50 ohm pin behind 50 ohm needs twice its amplitude} -body {
+    near [measure::source_amplitude 0.5 {50.0 0.0} 50.0] 1.0 1e-12
+} -result 1
+
+test source-resistive {650 ohm behind 50 ohm needs 700/650 of the amplitude} -body {
+    near [measure::source_amplitude 0.5 {650.0 0.0} 50.0] [expr {0.5 * 700.0 / 650.0}] 1e-12
+} -result 1
+
+test source-reactive {the reactance adds in quadrature, whatever its sign} -body {
+    list [near [measure::source_amplitude 1.0 {0.0 -100.0} 50.0] [expr {hypot(50.0, 100.0) / 100.0}] 1e-12] \
+         [near [measure::source_amplitude 1.0 {0.0 100.0} 50.0] [expr {hypot(50.0, 100.0) / 100.0}] 1e-12]
+} -result {1 1}
+
+test source-zero {a pin of zero impedance is an error} -body {
+    measure::source_amplitude 0.5 {0.0 0.0} 50.0
+} -returnCodes error -match glob -result {*zero impedance*}
+
+test source-garbled {a garbled impedance is an error} -body {
+    measure::source_amplitude 0.5 {670 nan} 50.0
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
