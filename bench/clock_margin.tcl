@@ -17,6 +17,7 @@ readout::main {
     set delay [expr {[dict get $clock delay] + $shift}]
     set found [readout::calibrate calibration $c0 $delay $offset]
     set residual [readout::residual residual $c0 [dict get $found code]]
+    set balance [readout::static_balance $c0 $delay $offset]
 
     readout::report_clock $clock
     readout::report shift_ns [expr {$shift * 1e9}]
@@ -28,5 +29,7 @@ readout::main {
     readout::report residual_signed_ff [expr {[dict get $residual capacitance] * 1e15}]
     readout::report residual_ff [expr {abs([dict get $residual capacitance]) * 1e15}]
     readout::report conductance_us [expr {[dict get $residual conductance] * 1e6}]
+    readout::report code_static [dict get $balance code]
+    readout::report balance_code [dict get $balance balance]
     readout::report calibration_cpu_s $readout::seconds(calibration)
 }

@@ -277,8 +277,9 @@ proc readout::calibrate {name c0 delay offset} {
 # each trial code an operating point and an AC point at 5 MHz give the
 # comparator's filtered input at the clock instant, and a level above zero
 # clears the trial bit. The deck decides, so that one run covers the search,
-# and the bench repeats every decision from the printed values.
-proc readout::static_balance {c0 delay} {
+# and the bench repeats every decision from the printed values. An offset
+# is added at vref as in the calibration.
+proc readout::static_balance {c0 delay {offset 0}} {
     variable period
     variable amplitude
     set frequency [expr {1.0 / $period}]
@@ -298,7 +299,7 @@ proc readout::static_balance {c0 delay} {
             "  alter vb$bit dc = \$&level"
     }
     set text [join [list [head "static balance at 5 MHz"] \
-        [fixture $c0 $frequency] [bits 64 0] "vclock clk 0 0" \
+        [fixture $c0 $frequency -offset $offset] [bits 64 0] "vclock clk 0 0" \
         ".control" \
         "set code = 0" \
         "set weight = 64" \

@@ -9,8 +9,8 @@ file mkdir $out
 # crossings: each block's shortest bench and the calibration at the range
 # crossings. centring: calibrations at tt across one array step near 4.15 pF,
 # which show where the centring cell puts the quantisation error. margins:
-# calibrations with the comparator clock 5 ns early and late, and the sine
-# pin's impedance at the four corners.
+# calibrations with the comparator clock 5 ns early and late (10 ns at
+# 4.15 pF), and the sine pin's impedance at the four corners.
 set runs {}
 switch -- $plan {
     crossings {
@@ -41,6 +41,9 @@ switch -- $plan {
                 foreach shift {-5e-9 0 5e-9} {
                     lappend runs [list clock_margin $corner [list c0=$c0 shift=$shift]]
                 }
+            }
+            foreach shift {-10e-9 10e-9} {
+                lappend runs [list clock_margin $corner [list c0=4.15e-12 shift=$shift]]
             }
             foreach offset {0.010 -0.010} {
                 foreach shift {-5e-9 0 5e-9} {
@@ -148,46 +151,63 @@ extraction. The corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, res and cap high
 that the calibration computes at each corner and C0 from the drive_p, TIA and filter lags at 5 MHz.\
 The residual is then measured as in the residual bench, at 9.88 MHz with the motional branch\
 removed. No offset is added at vref, except in the rows that add the offset row's bound of 10 mV\
-with each sign. The code change is taken against the computed delay at the same corner, C0 and\
-offset.\n"
-    puts $handle "| Corner | C0 (pF) | Offset (mV) | Shift (ns) | Clock delay (ns) | Code | Code change | Clocks | Residual (fF) | In-phase (uS) |"
-    puts $handle "|---|---|---|---|---|---|---|---|---|---|"
+with each sign. The balance is the fractional code at which the linear circuit's sampled level\
+crosses zero at the same clock instant (operating point and AC at 5 MHz, as in the cal bench), so\
+its move shows how far the shift is from changing the code. Changes are taken against the computed\
+delay at the same corner, C0 and offset.\n"
+    puts $handle "| Corner | C0 (pF) | Offset (mV) | Shift (ns) | Clock delay (ns) | Code | Code change | Balance (code) | Balance move (steps) | Clocks | Residual (fF) | In-phase (uS) |"
+    puts $handle "|---|---|---|---|---|---|---|---|---|---|---|---|"
     set worst [dict create]
-    set moved 0
     foreach margin $margins {
         lassign $margin key found
         lassign $key corner c0
         set shift [dict get $found shift_ns]
         set offset [dict get $found offset_mv]
         set code [expr {int([dict get $found code])}]
+        set balance [dict get $found balance_code]
         set residual [dict get $found residual_signed_ff]
         set change "no reference"
+        set move "no reference"
+        set size [expr {abs(round($shift))}]
         if {[info exists nominal($key)]} {
             set steps [expr {$code - int([dict get $nominal($key) code])}]
+            set moved [expr {$balance - [dict get $nominal($key) balance_code]}]
             set change [signed $steps]
-            if {$shift != 0} {
-                set moved [expr {max($moved, abs($steps))}]
+            set move [format %+.3f $moved]
+            foreach {name value} [list steps [expr {abs($steps)}] moved [expr {abs($moved)}]] {
+                if {![dict exists $worst $size $name] || $value > [dict get $worst $size $name]} {
+                    dict set worst $size $name $value
+                }
             }
         }
-        set group [list [expr {$offset == 0 ? "none" : "bound"}] [expr {$shift == 0 ? "computed" : "shifted"}]]
-        if {![dict exists $worst $group] || abs($residual) > abs([lindex [dict get $worst $group] 0])} {
-            dict set worst $group [list $residual "$corner, [format %.2f [expr {$c0 * 1e12}]] pF, [signed $shift] ns, [signed $offset] mV"]
+        set name [expr {$offset == 0 ? "plain" : "bound"}]
+        if {![dict exists $worst $size $name] || abs($residual) > [dict get $worst $size $name]} {
+            dict set worst $size $name [expr {abs($residual)}]
         }
-        puts $handle [format "| %s | %.2f | %s | %s | %.2f | %d | %s | %d | %+.1f | %+.2f |" \
-            $corner [expr {$c0 * 1e12}] [signed $offset] [signed $shift] [dict get $found sampled_delay_ns] $code $change \
-            [expr {int([dict get $found clocks])}] $residual [dict get $found conductance_us]]
+        puts $handle [format "| %s | %.2f | %s | %s | %.2f | %d | %s | %.3f | %s | %d | %+.1f | %+.2f |" \
+            $corner [expr {$c0 * 1e12}] [signed $offset] [signed $shift] [dict get $found sampled_delay_ns] \
+            $code $change $balance $move [expr {int([dict get $found clocks])}] $residual \
+            [dict get $found conductance_us]]
     }
     puts $handle ""
-    foreach offset {none bound} words {{With no offset} {With the 10 mV bound at vref}} {
-        if {[dict exists $worst [list $offset shifted]] && [dict exists $worst [list $offset computed]]} {
-            lassign [dict get $worst [list $offset shifted]] shifted where
-            lassign [dict get $worst [list $offset computed]] computed reference
-            puts $handle "$words, the largest residual with the clock 5 ns early or late is\
-[format %.1f [expr {abs($shifted)}]] fF ($where), against [format %.1f [expr {abs($computed)}]] fF\
-with the computed delay ($reference)."
+    foreach size [lsort -integer [dict keys $worst]] {
+        set found [dict get $worst $size]
+        if {$size == 0} {
+            set sentence "With the computed delay,"
+        } else {
+            set sentence "With the clock $size ns early or late, the code changes by at most\
+[dict get $found steps] and the balance moves by at most [format %.3f [dict get $found moved]] step,\
+and"
         }
+        set parts {}
+        foreach {name words} {plain {with no offset} bound {with the 10 mV bound at vref}} {
+            if {[dict exists $found $name]} {
+                lappend parts "[format %.1f [dict get $found $name]] fF $words"
+            }
+        }
+        puts $handle "- $sentence the largest residual is [join $parts { and }]."
     }
-    puts $handle "The largest code change that a shift makes over every row is $moved.\n"
+    puts $handle ""
 
     # SINE INPUT
     puts $handle "## Sine input\n"
