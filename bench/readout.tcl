@@ -4,7 +4,7 @@ namespace eval readout {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 200e-9                  ;# comparator clock, 5 MHz
     variable measure_frequency 9.88e6
-    variable amplitude 0.5                  ;# sine at the driver inputs, V peak
+    variable amplitude 0.5                  ;# sine source behind 50 ohm, V peak
     variable rm 39e3
     variable lm 30.9e-3
     variable cm 8.4e-15

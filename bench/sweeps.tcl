@@ -112,7 +112,10 @@ proc setting {at name default} {
 
 # A signed whole number, with zero left bare.
 proc signed {value} {
-    return [expr {round($value) == 0 ? "0" : [format %+.0f $value]}]
+    if {round($value) == 0} {
+        return 0
+    }
+    return [format %+.0f $value]
 }
 
 # Writes both tables and returns the runs that failed.
@@ -195,8 +198,10 @@ delay at the same corner, C0 and offset.\n"
         if {$size == 0} {
             set sentence "With the computed delay,"
         } else {
-            set sentence "With the clock $size ns early or late, the code changes by at most\
-[dict get $found steps] and the balance moves by at most [format %.3f [dict get $found moved]] step,\
+            set steps [dict get $found steps]
+            set codes [expr {$steps == 0 ? "no code changes" : "the code changes by at most $steps"}]
+            set sentence "With the clock $size ns early or late, $codes, the balance moves by at most\
+[format %.3f [dict get $found moved]] step,\
 and"
         }
         set parts {}

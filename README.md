@@ -101,11 +101,13 @@ make pex                       # the merged extraction, then make cal on it
 make plots                     # the calibration plot and the layout plot
 make crossings                 # short benches and calibrations at the range crossings (doc/crossings.md)
 make centring                  # calibrations across one array step at tt (doc/centring.md)
+make margins                   # calibrations with the clock moved, and the sine pin's impedance (doc/margins.md)
+make datasheet                 # the transimpedance and detector plots
 ```
 
 The flow needs the SKY130 PDK at PDK_ROOT, xschem, ngspice with its d_cosim
 code model and Icarus's ivlng library, Icarus Verilog, Magic, Netgen, Tcl 8.6,
-make and signoff. make plots also needs gnuplot and KLayout.
+make and signoff. make plots also needs gnuplot and KLayout, and make datasheet gnuplot.
 
 `make cal` takes C0 in farads with SPICE suffixes (default 4.15p) and one
 of the corners tt, ss, ss_cold and ff (default tt). It netlists the
@@ -271,6 +273,48 @@ holds every figure of that run (`make crossings`, outside CI). The calibration
 at ff, 1.62 V and 85 C, where the first drive amplifier ran out of range, is
 kept as project rows run by CI.
 
+## Host interface
+
+The sine pin feeds both drivers' inputs in parallel: drive_p's divider of two
+1.0 kOhm units to vcm, and drive_n's 1.0 kOhm R1 to its virtual ground. It
+presents 670 ohm at tt, 729 ohm at ss_cold, 762 ohm at ss and 584 ohm at ff,
+with almost no reactance, at 5 and 9.88 MHz and at codes 0 and 127 alike.
+For 0.5 V peak at the pin, the host must supply up to 543 mV peak (open
+circuit) behind 50 ohm, and up to 0.86 mA peak flows into the pin. Note that
+the benches set 0.5 V peak on the source behind 50 ohm, so their pin sees 461
+to 469 mV peak, and every figure that grows with the drive is taken at that
+level (doc/failures/bench-sine-amplitude.md).
+
+The comparator clock may stray from its computed delay by 5 ns either way. At
+tt and ss_cold, with C0 of 3.0, 4.15 and 6.0 pF and with no offset or the
+offset row's 10 mV at either sign, no calibration changed its code, and the
+linear circuit's balance at the moved clock shifted by at most 0.04 step.
+With the clock 10 ns late at ss_cold and 4.15 pF the search ended one step
+high (code 29, residual -39.4 fF) while the linear balance stayed at 28.66.
+The TIA output's harmonics cause this: they are held near zero at the
+computed instant (the harmonic rows), but not 10 ns later. A transient of the
+readout at code 29 with the comparator clock held low read -0.3 mV at the
+comparator's filtered input at that instant against +3.6 mV from the linear
+circuit (one run at ss_cold outside the benches, not kept).
+
+Both facts come from `make margins` (doc/margins.md), which runs the
+clock_margin and sine_input benches on transistors with the merged array
+extraction, four at a time, in about 10 minutes. No specification row names
+these benches, so `signoff run` leaves them out.
+
+![TIA transimpedance](doc/plots/transimpedance.png)
+
+The TIA's transimpedance with C0 of 6.0 pF and the whole array, from the tia
+bench's circuit at each corner (`make datasheet`, transistors with the
+extracted array). At 9.88 MHz it reads 11.2 kOhm at ss to 11.9 kOhm at tt.
+
+![Detector output against Rm](doc/plots/detector.png)
+
+The detector output against Rm at tt, with the code that the calibration sets
+at C0 of 4.15 pF (43), measured as in the sense bench (`make datasheet`,
+transistors with the extracted array). It falls from 1.0158 to 1.0046 V,
+2.82 mV/kOhm. make datasheet takes about 2 minutes on one core.
+
 ## Files
 
 | Folder | Contents |
@@ -282,4 +326,4 @@ kept as project rows run by CI.
 | bench/ | ngspice decks, the Tcl calibration benches and their measurement code (measure.tcl), the crossing corners and the sweep script |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | the project's own tests, test inputs (cases) and planted faults (faults) |
-| doc/ | the design review, the crossing and centring tables, the notes on design failures and the plots |
+| doc/ | the design review, the crossing, centring and margin tables, the notes on design failures, the plots and their scripts |
