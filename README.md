@@ -299,8 +299,8 @@ circuit (one run at ss_cold outside the benches, not kept).
 
 Both facts come from `make margins` (doc/margins.md), which runs the
 clock_margin and sine_input benches on transistors with the merged array
-extraction, four at a time, in 10 to 11 minutes (38 CPU-minutes). No specification row names
-these benches, so `signoff run` leaves them out.
+extraction, four at a time, in 10 to 11 minutes (38 CPU-minutes). No
+specification row names these benches, so `signoff run` leaves them out.
 
 ![TIA transimpedance](doc/plots/transimpedance.png)
 
