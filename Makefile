@@ -10,7 +10,7 @@ CORNER ?= tt
 MODULES := drive array tia peakdet
 OSDI := $(patsubst %,build/model/%.osdi,$(MODULES))
 
-.PHONY: all netlist rtl osdi check-corner cal model sweep crossings centring plots test clean
+.PHONY: all netlist rtl osdi check-corner cal model sweep crossings centring margins plots datasheet test clean
 
 all: netlist rtl osdi
 
@@ -57,8 +57,9 @@ sweep: check-corner all
 
 # SWEEPS OUTSIDE CI
 # crossings runs the short benches and the calibration at the range crossings,
-# centring the calibration across one array step; each writes its doc/ table.
-crossings centring: all
+# centring the calibration across one array step, and margins the calibration
+# with the clock moved and the sine pin's impedance; each writes its doc/ table.
+crossings centring margins: all
 	tclsh bench/sweeps.tcl $@
 
 # PLOTS
@@ -69,6 +70,18 @@ plots: cal layout sweep
 	doc/plots/calibration.sh $(CORNER)
 	doc/plots/sweep.sh
 	klayout -zz -r doc/plots/array_layout.py
+
+# DATASHEET PLOTS
+# The TIA's transimpedance from its block bench's circuit at every corner, and
+# det against Rm at tt with the calibrated code, each drawn with gnuplot.
+datasheet: all
+	rm -rf build/datasheet
+	for corner in $(CORNERS); do \
+		signoff sim -j 1 signoff/readout.toml transimpedance --corner $$corner --samples 0 --out build/datasheet/transimpedance/$$corner || exit 1; \
+	done
+	signoff sim -j 1 signoff/readout.toml detector_sweep --corner tt --samples 0 --out build/datasheet/detector
+	doc/plots/transimpedance.sh $(CORNERS)
+	doc/plots/detector.sh
 
 # PROJECT TESTS
 test: all
