@@ -19,6 +19,15 @@ test cal-garbled-c0 {a garbled C0 stops with a clear error} -body {
     string match "*error: C0 = 4.1.5p is not a capacitance*" $output
 } -result 1
 
+test model-unknown-corner {make model and make sweep stop on an unknown corner before any run} -body {
+    set results {}
+    foreach target {model sweep} {
+        catch {exec make -s -C $root $target CORNER=nocorner 2>@1} output options
+        lappend results [dict get $options -code] [string match "*make $target: unknown CORNER 'nocorner'*tt ss ss_cold ff*" $output]
+    }
+    set results
+} -result {1 1 1 1}
+
 # IN RANGE
 # The search ends at 43 on the extracted array, and two steps either way
 # are allowed for changes in the drivers.

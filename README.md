@@ -68,17 +68,20 @@ signoff/array.toml` in the same CI run.
 | Array step beyond the mean (array_step, project row) | at most 10 fF | 3.98 fF | ss_cold | extracted array |
 | Residual at ff, 1.62 V, 85 C (residual_fast_hot_low, project row) | at most 150 fF | 89.0 fF | 6.0 pF, +10 mV | extracted array |
 | Drive match and compression at ff, 1.62 V, 85 C (four project rows) | 0.75 deg, 0.2%, 0.2% | 0.16 deg, 0.055%, 0.093% | | extracted array |
-| Model agreement, fr and Q (model_agreement, sweep_fr, sweep_q) | 5%, 9.830 to 9.928 MHz, 34.3 to 63.7 | not built | | pending |
+| Model detector at resonance against transistors (model_agreement) | at most 5% | 2.52% | ss_cold | model, transistors with extracted array |
+| Model sweep resonance (sweep_fr) | 9.830 to 9.928 MHz | 9.8714 MHz | ss | model |
+| Model sweep quality factor (sweep_q) | 34.3 to 63.7 | 55.2 | ss_cold | model |
 | Routing violations after the flow (flow_route) | 0 | 0 | | routed logic |
 | Setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | at least 0 ns | 19.37 ns | slow | routed logic |
 | Hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.197 ns | fast | routed logic |
 
 The flow rows come from one `signoff sim signoff/readout.toml flow` outside
-the CI run. The two stretch rows are printed and gate nothing. signoff's table says "met
+the CI run, and the three model rows from `signoff sim signoff/readout.toml
+model` at each corner on 2026-12-21. The two stretch rows are printed and gate nothing. signoff's table says "met
 on the schematic" for the rows of the readout configuration, and the From
-column says whether the bench held the extracted array. The
-rows that are not built stand in signoff/pending with their reasons, with the
-parts that are not built yet (the model and the model's planted fault).
+column says whether the bench held the extracted array. signoff/pending holds
+the one project row that is not met at a range crossing (harmonic_passive_low)
+and one planted case that is kept as a miss (array_bits_exchanged).
 
 ![Calibration at tt](doc/plots/calibration.png)
 
@@ -253,6 +256,47 @@ bound, and hold slacks of 0.835 ns (slow) and 0.197 ns (fast). The flow's own
 KLayout DRC (`make drc` of OpenROAD-flow-scripts, outside the bench) found no
 violation in its GDS.
 
+## Model
+
+The Verilog-A model in model/ has one module for each block whose equations
+differ, compiled by OpenVAF into build/model (`make osdi`, part of `make all`).
+Every module is continuous in time.
+
+| Module | Equations | Parameters from |
+|---|---|---|
+| drive | gain and one pole from the sine's source to the output, plus the current that the input network returns to vcm | an AC run of both drivers with C0, the motional branch and the array into the TIA's virtual ground, at 9.88 MHz |
+| array | (fixed + code x unit) from drv_n to the top plate, the other units from vcm, and the in-phase conductance at the code | AC runs of the array alone at codes 0, 127 and the calibrated code |
+| tia | Rf parallel Cf around a one-pole op-amp (DC gain and pole) with its input capacitance | a current injected at the TIA's input with its loads as in the readout, near DC and at 9.88 MHz |
+| peakdet | a fast rectifier onto the hold capacitor with its bleed, scaled to the block bench's slope and offset | the peakdet_gain bench, and the model detector alone at the same two amplitudes |
+
+The model bench (bench/model.tcl, name model) runs at each corner. It
+calibrates the transistors at C0 of 4.15 pF for the code, runs the block
+decks above through the corner's header and netlist, and then prints:
+- detector_error_pct, the model's det at 9.88 MHz with Rm of 39 kOhm and the
+  calibrated code, against the transistors' det at the same point (a 10 us
+  run from the steady start, averaged over the last 20 periods), in percent
+  of the transistors' signal above their level with the drive off;
+- fr_mhz and q, from the model swept from 8 to 12 MHz with that code, through
+  the resonance extractor (bench/resonance.tcl).
+
+The sweep takes 45 points, 20 kHz apart within 300 kHz of 9.88 MHz and up to
+400 kHz apart outside. Each point runs 20 us from rest, where the detector
+settles within 2 uV, and the whole sweep takes about 18 CPU-seconds.
+`make sweep` runs the sweep bench alone at one corner and C0 and keeps its
+curve (build/sweep/sweep.txt, drawn by doc/plots/sweep.sh). The steps that
+brought the model within 2.5% of the transistors at every corner are in
+doc/failures/model-detector-agreement.md.
+
+The planted circuit fault (tests/faults/peakdet_bleed_ground.patch) ties the
+peak detector's vcm pin to vss in spice/readout.spice, which no block bench
+sees. On a copy it moved detector_error_pct to 117% at tt and 122% at
+ss_cold, a figure and no error, with fr and Q unchanged (`signoff sim ...
+model` on the patched copy). An exchange of the array's bits b4 and b5 in the
+readout was tried first. It reads 27% at tt, but at ss_cold the search ends
+at code 44 for 28, the model's sweep then has no upper -3 dB point below
+12 MHz, and the bench stops with the extractor's error. It is kept as a listed
+miss in signoff/pending.
+
 ## Budgets
 
 Figures named as the CI run come from the run of the results table; the
@@ -297,6 +341,9 @@ others name their bench, run with `signoff sim` at the corner given.
   72 s of one core in the CI run, with every core busy. A CI run holds 50 of
   them: 18 in the cal bench (12 corners and C0, 6 mismatch samples), 28 in
   the residual bench (two offset signs at 14 points) and 4 in sense. The
+  model bench adds one a corner and its planted fault reruns it at each
+  corner, 8 more, each with about 40 CPU-seconds of block decks, detector
+  runs and the model sweep. The
   whole of .ci/run took 14 min 24 s on 8 cores in a clean clone with an empty
   HOME (78 CPU-minutes), against the 30-minute aim.
 
@@ -360,7 +407,8 @@ transistors with the extracted array). It falls from 1.0158 to 1.0046 V,
 | rtl/ | sar_cal, sar_cosim and their make rules |
 | flow/ | the OpenROAD flow's configuration, constraints and hooks, its run script and its report reader |
 | layout/ | the array's layout script, its extraction merge and their make rules |
-| bench/ | ngspice decks, the Tcl calibration benches and their measurement code (measure.tcl), the crossing corners and the sweep script |
+| model/ | the Verilog-A modules and the model's parameter fits and decks (model.tcl) |
+| bench/ | ngspice decks, the Tcl calibration and model benches and their measurement code (measure.tcl, resonance.tcl), the crossing corners and the sweep script |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | the project's own tests, test inputs (cases) and planted faults (faults) |
 | doc/ | the design review, the crossing, centring and margin tables, the notes on design failures, the plots and their scripts |
