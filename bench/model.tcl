@@ -80,10 +80,7 @@ readout::main {
     } else {
         # DETECTOR AT RESONANCE
         set model_level [lindex [dict get [model::sweep resonance $parameters $c0 $code 9.88e6] levels] 0]
-        # The steady start leaves the motional branch and vcm a few mV from
-        # their levels at the slow corner, which the 3 us run of sense does not
-        # wait out, so this run is 10 us.
-        set transistor_level [readout::detector $c0 $readout::rm $code 10e-6]
+        set transistor_level [readout::detector $c0 $readout::rm $code]
         set transistor_off [readout::drive_off $c0 $code]
         set error [model::detector_error $model_level $transistor_level $transistor_off]
 

@@ -339,17 +339,18 @@ proc readout::static_balance {c0 delay {offset 0}} {
 }
 
 # DETECTOR
-# det averaged over the last 20 periods of a 3 us run at 9.88 MHz at a code,
-# or of a longer run where the level itself is compared.
+# det averaged over the last 20 periods of a 10 us run at 9.88 MHz at a code.
 # An AC run first gives the Cm voltage, the sine's phase then starts the
-# motional current at zero, and .ic sets Cm and the hold capacitor, so the
-# run needs no ring-up.
-proc readout::detector {c0 rm code {stop 3e-6}} {
+# motional current at zero, and .ic sets Cm and the hold capacitor. That start
+# still leaves the motional branch and vcm a few mV off at the slow corners,
+# where det moved by 4 mV after 3 us, so the run waits out 10 us.
+proc readout::detector {c0 rm code} {
     variable measure_frequency
     variable cm
     variable amplitude
     set f $measure_frequency
     set omega [expr {2.0 * acos(-1) * $f}]
+    set stop 10e-6
     set window [expr {$stop - 20.0 / $f}]
 
     # STEADY STATE OF THE MOTIONAL BRANCH

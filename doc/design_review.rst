@@ -136,7 +136,10 @@ corner where a run could show it.
        voltage from an AC run, and Ch starts just under its expected level.
      - Row sensitivity. A one-off run at tt with code 42 gave, from rest,
        0.74 mV/kOhm over 1 to 3 us and 2.50 over 12 to 14 us; with the
-       steady start 2.51 over 1 to 3 us and 2.51 over 12 to 14 us.
+       steady start 2.51 over 1 to 3 us and 2.51 over 12 to 14 us. At
+       ss_cold the steady start still read 0.12 mV/kOhm high after 3 us,
+       so each measurement now runs 10 us (failure note on detector
+       settling).
 
 Review of the changed plan
 --------------------------

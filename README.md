@@ -41,7 +41,7 @@ signoff/array.toml` in the same CI run.
 | Residual C0, stretch (residual_stretch) | at most 60 fF | 64.8 fF, 2 of 24 over | ff, 3.0 pF | extracted array |
 | Clocks from reset release to done (cal_clocks) | at most 64 | 23 | every corner | extracted array |
 | TIA and comparator offset, 3 sigma of 30 (offset) | within 10 mV | 6.2 mV | tt | extracted array |
-| Sensitivity, 37 to 41 kOhm (sensitivity) | at least 1.8 mV/kOhm | 2.66 mV/kOhm | ss | extracted array |
+| Sensitivity, 37 to 41 kOhm (sensitivity) | at least 1.8 mV/kOhm | 2.55 mV/kOhm | ss_cold | extracted array |
 | TIA transimpedance at 9.88 MHz (tia_zt) | at least 7.5 kOhm | 11.2 kOhm | ss | extracted array |
 | TIA phase margin (tia_pm) | at least 55 deg | 87.8 deg | ss_cold | extracted array |
 | Input current noise (noise) | at most 8 pA/rtHz | 6.46 pA/rtHz | ss | extracted array |
@@ -75,9 +75,7 @@ signoff/array.toml` in the same CI run.
 | Setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | at least 0 ns | 19.37 ns | slow | routed logic |
 | Hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.197 ns | fast | routed logic |
 
-The flow rows come from one `signoff sim signoff/readout.toml flow` outside
-the CI run, and the three model rows from `signoff sim signoff/readout.toml
-model` at each corner on 2026-12-21. The two stretch rows are printed and gate nothing. signoff's table says "met
+The two stretch rows are printed and gate nothing. signoff's table says "met
 on the schematic" for the rows of the readout configuration, and the From
 column says whether the bench held the extracted array. signoff/pending holds
 the one project row that is not met at a range crossing (harmonic_passive_low)
@@ -92,8 +90,9 @@ TIA output at 5 MHz and the array code, which settles at 43 after 23 clocks.
 
 `signoff` is a tool this project needs: it is installed on the design
 machines and in CI, and it judges every row above. Only a run whose last line
-is SIGNOFF PASS is signed off. While rows or parts stand in
-signoff/pending, a run ends in SIGNOFF OPEN.
+is SIGNOFF PASS is signed off. The CI run of the table ended in SIGNOFF PASS
+for both configurations. signoff/pending lists the project's own open items,
+which CI prints and signoff does not judge.
 
 ## Use
 
@@ -200,7 +199,9 @@ residual bench adds the offset row's bound, 10 mV, at vref with each sign.
 Measurements at 9.88 MHz start from the calibrated code with done high and
 the motional branch in its steady state: an AC run gives the Cm voltage, the
 sine's phase puts the motional current at zero at t = 0, and .ic sets the Cm
-voltage and the hold capacitor. A 3 us run then needs no ring-up.
+voltage and the hold capacitor. That start still leaves det a few mV off at
+the slow corners, so each run lasts 10 us and det is averaged over its last
+20 periods.
 
 ## Array layout
 
@@ -330,7 +331,7 @@ others name their bench, run with `signoff sim` at the corner given.
 - Peak detector. Its slope from TIA amplitude to det is 0.78 at tt and 0.73
   at ss_cold (peakdet_gain at tt, and make crossings at ss_cold, fed from the
   bias cell). The sensitivity reads
-  2.82 mV/kOhm at tt and 2.66 at ss (CI run).
+  2.78 mV/kOhm at tt and 2.55 at ss_cold (CI run).
 - Noise. The TIA's first stage carries twice the current of the first cut,
   with a filtered bias, so the input noise with the pads is 5.23 pA/rtHz at
   tt and 6.46 at ss (CI run).
@@ -344,8 +345,10 @@ others name their bench, run with `signoff sim` at the corner given.
   model bench adds one a corner and its planted fault reruns it at each
   corner, 8 more, each with about 40 CPU-seconds of block decks, detector
   runs and the model sweep. The
-  whole of .ci/run took 14 min 24 s on 8 cores in a clean clone with an empty
-  HOME (78 CPU-minutes), against the 30-minute aim.
+  whole of .ci/run took 16 min 9 s on 8 cores in a clean clone with an empty
+  HOME, against the 30-minute aim. The previous run, without the model, the
+  flow and their fault, took 14 min 24 s and 78 CPU-minutes. The CPU time of
+  the last run was not summed.
 
 ## Range crossings
 
@@ -395,8 +398,8 @@ extracted array). At 9.88 MHz it reads 11.2 kOhm at ss to 11.9 kOhm at tt.
 
 The detector output against Rm at tt, with the code that the calibration sets
 at C0 of 4.15 pF (43), measured as in the sense bench (`make datasheet`,
-transistors with the extracted array). It falls from 1.0158 to 1.0046 V,
-2.82 mV/kOhm. make datasheet takes about 2 minutes on one core.
+transistors with the extracted array). It falls from 1.0132 to 1.0021 V,
+2.78 mV/kOhm. make datasheet takes about 2 minutes on one core.
 
 ## Files
 

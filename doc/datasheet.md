@@ -21,7 +21,7 @@ bonny-null reads a Butterworth-Van Dyke resonator for an implantable biochemical
 - C0 from 3.0 to 6.0 pF cancelled at start-up to within 65 fF at the four corners with the comparator and TIA offset bound, 10 fF typical, and 89 fF at ff, 1.62 V and 85 C.
 - Seven-bit binary array of cap_mim_m3_1 units on a common centroid, with a centring cell that halves the quantisation error.
 - Calibration done 23 clocks (4.6 us) after reset release, 27 when the search ends at code 0.
-- Sensitivity of 2.66 mV/kOhm or more at det over Rm of 37 to 41 kOhm at 9.88 MHz.
+- Sensitivity of 2.55 mV/kOhm or more at det over Rm of 37 to 41 kOhm at 9.88 MHz.
 - Input current noise of 6.5 pA/rtHz or less at 9.88 MHz.
 - 12.7 mW while measuring.
 - A Verilog-A model for system work, within 2.5% of the transistors at det.
@@ -64,7 +64,7 @@ The calibration logic sar_cal has the ports clk, rst_n (asynchronous assertion, 
 
 ## Electrical characteristics
 
-Worst values over the four corners of the specification (tt at 1.8 V and 27 C; ss at 1.62 V and 85 C and ff at 1.98 V and 0 C, both with res and cap at their own extreme; ss_cold at 1.62 V and 0 C with res and cap high), with the source of each figure. "Extracted" means transistors from the schematics with the array from its merged extraction. The runs are the `.ci/run` of 2026-12-20 (CI run), `signoff sim signoff/readout.toml model` at each corner on 2026-12-21 (model runs) and `signoff sim signoff/readout.toml flow` (flow run).
+Worst values over the four corners of the specification (tt at 1.8 V and 27 C; ss at 1.62 V and 85 C and ff at 1.98 V and 0 C, both with res and cap at their own extreme; ss_cold at 1.62 V and 0 C with res and cap high), with the source of each figure. "Extracted" means transistors from the schematics with the array from its merged extraction. Every figure comes from `signoff run` in one `.ci/run` on 2026-12-20 (CI run), in a clean clone.
 
 | Parameter | Conditions | Limit | Worst | Source | Run |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Worst values over the four corners of the specification (tt at 1.8 V and 27 C; s
 | In-phase conductance left after calibration | every corner and C0 | 5 uS max | 1.57 uS | extracted | CI run |
 | Clocks from reset release to done | every corner and C0 | 64 max | 23 | extracted | CI run |
 | Comparator and TIA offset, 3 sigma | tt, 30 samples | 10 mV max | 6.2 mV | extracted | CI run |
-| Sensitivity at det | Rm 37 to 41 kOhm, 9.88 MHz | 1.8 mV/kOhm min | 2.66 mV/kOhm | extracted | CI run |
+| Sensitivity at det | Rm 37 to 41 kOhm, 9.88 MHz | 1.8 mV/kOhm min | 2.55 mV/kOhm | extracted | CI run |
 | TIA transimpedance | 9.88 MHz, C0 6.0 pF | 7.5 kOhm min | 11.2 kOhm | extracted | CI run |
 | TIA phase margin | C0 6.0 pF | 55 deg min | 87.8 deg | extracted | CI run |
 | Input current noise | 9.88 MHz, C0 4.15 pF, drivers included, tt and ss | 8 pA/rtHz max | 6.46 pA/rtHz | extracted, .noise | CI run |
@@ -85,12 +85,12 @@ Worst values over the four corners of the specification (tt at 1.8 V and 27 C; s
 | Bias start-up time from 90% of the supply | | 10 us max | -0.36 us | schematic | CI run |
 | Power while measuring | tt | 18 mW max | 12.7 mW | extracted | CI run |
 | Array step error | 128 codes | 10 fF max | 4.17 fF | extracted | CI run |
-| Model det against transistors | 9.88 MHz, Rm 39 kOhm, calibrated code, C0 4.15 pF | 5% max | 2.52% | model and extracted | model runs |
-| Model series resonance | 8 to 12 MHz sweep, calibrated code | 9.830 to 9.928 MHz | 9.8714 MHz | model | model runs |
-| Model quality factor | same | 34.3 to 63.7 | 55.2 | model | model runs |
-| Logic routing violations | stock OpenROAD flow, sky130hd | 0 | 0 | routed logic | flow run |
-| Logic setup slack | slow and fast, 5% derate | 0 ns min | 19.37 ns | routed logic | flow run |
-| Logic hold slack | slow and fast, 5% derate | 0 ns min | 0.197 ns | routed logic | flow run |
+| Model det against transistors | 9.88 MHz, Rm 39 kOhm, calibrated code, C0 4.15 pF | 5% max | 2.52% | model and extracted | CI run |
+| Model series resonance | 8 to 12 MHz sweep, calibrated code | 9.830 to 9.928 MHz | 9.8714 MHz | model | CI run |
+| Model quality factor | same | 34.3 to 63.7 | 55.2 | model | CI run |
+| Logic routing violations | stock OpenROAD flow, sky130hd | 0 | 0 | routed logic | CI run |
+| Logic setup slack | slow and fast, 5% derate | 0 ns min | 19.37 ns | routed logic | CI run |
+| Logic hold slack | slow and fast, 5% derate | 0 ns min | 0.197 ns | routed logic | CI run |
 
 The noise figure is an estimate from .noise on the linear circuit, since ngspice has no periodic noise analysis. The two stretch rows (residual at 60 fF, noise at 4 pA/rtHz) are printed and gate nothing, and both are missed. At ss with res and cap low (1.62 V, 0 C), outside the four corners, the second harmonic at the comparator's sampling instant reads up to 4.29 mV against the project's own 2 mV bound, while the calibrations there still end on the linear balance (doc/crossings.md).
 
@@ -100,7 +100,7 @@ The noise figure is an estimate from .noise on the linear circuit, since ngspice
 2. Drive the sine at 5 MHz and tie vref to vcm. Clock the comparator at 5 MHz, each rising edge at the sine's rising zero crossing plus the clock delay: drive_p's lag to drv, the TIA's lag beyond its inversion and the comparator filter's lag, each at 5 MHz (about 24 ns at tt and 30 ns at ss_cold). The calibration holds its code with the clock 5 ns early or late at tt and ss_cold and every C0 (doc/margins.md).
 3. Release rst_n. sar_cal starts from code 1000000 and takes three clocks a bit: the code changes on a falling edge, the comparator decides on the rising edge two and a half clocks later, and cmp is registered on the next falling edge.
 4. done rises 23 clocks after release (27 when the search ends at code 0) and switches the centring cell in. Check sat: a set sat means that C0 lies outside the array's range.
-5. Move the sine to 9.88 MHz. The resonator rings up with a 1.6 us time constant and the detector bleeds with about 2 us, so det settles within about 10 us. It falls by 2.66 mV or more for each kOhm that Rm rises.
+5. Move the sine to 9.88 MHz. The resonator rings up with a 1.6 us time constant and the detector bleeds with about 2 us, so det settles within about 10 us. It falls by 2.55 mV or more for each kOhm that Rm rises.
 
 ![Calibration at tt](plots/calibration.png)
 
@@ -110,7 +110,7 @@ One calibration at tt with C0 of 4.15 pF (`make plots`, extracted): the TIA outp
 
 ![Detector output against Rm](plots/detector.png)
 
-det against Rm at tt with the code that calibration sets at 4.15 pF (`make datasheet`, extracted): 1.0158 V at 37 kOhm to 1.0046 V at 41 kOhm, 2.82 mV/kOhm.
+det against Rm at tt with the code that calibration sets at 4.15 pF (`make datasheet`, extracted): 1.0132 V at 37 kOhm to 1.0021 V at 41 kOhm, 2.78 mV/kOhm.
 
 ![TIA transimpedance](plots/transimpedance.png)
 

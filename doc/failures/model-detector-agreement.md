@@ -13,7 +13,7 @@ The first model, built from the block benches, read the detector at resonance wi
 | 7 | the array's in-phase conductance at the code | +0.4 | -1.8 | -2.5 | +0.8 |
 
 Causes, in the order they were found:
-- The 3 us detector run of the sense bench is not settled at ss_cold. The steady start leaves the motional branch and vcm a few mV off, and det was still falling by 2 mV at the end. The model bench runs the transistor detector for 10 us. The sense bench keeps its 3 us run, because its figure is a difference of two such runs and the offset cancels to well under its margin.
+- The 3 us detector run that the sense bench used is not settled at ss_cold. The steady start leaves the motional branch and vcm a few mV off, and det was still falling by 2 mV at the end. The detector run now lasts 10 us, for the sense bench too (doc/failures/bench-detector-settling.md).
 - vcm ripples by 1.5 mV per volt of sine at 9.88 MHz on the host's 200 ohm and 10 nF, driven by the current that drive_p's divider and feedback return into it. The TIA amplifies its reference by its noise gain, about 3% of the output. The model feeds vcm as the fixture does, with drive_p's returned current, and references the drivers to a clean mid-supply, because their block bench's gain already holds the ripple. Step 2 had the ripple twice in drive_n's output, which hid part of the next cause.
 - A fit of Cf and the gain-bandwidth to Zt alone matched the injected current exactly but put the op-amp's gain at 40 where the transistors have 49 at 9.88 MHz, so the TIA answered vcm's ripple wrongly. Step 3 fits the op-amp's gain from Zt/Zin directly.
 - The array's current leads 90 degrees slightly, by -0.4 uS at tt and -1.0 uS at ss_cold at the calibrated code, which adds 1.6% and 4% to the motional current. The model's array keeps that conductance (step 7).
