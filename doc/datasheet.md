@@ -36,13 +36,14 @@ bonny-null reads a Butterworth-Van Dyke resonator for an implantable biochemical
 | Rm | 37 | 39 | 41 | kOhm |
 | Sine frequency, calibration | | 5 | | MHz |
 | Sine frequency, measurement (series resonance) | | 9.88 | | MHz |
-| Sine amplitude at the pin | | 0.47 | 0.50 | V peak |
+| Sine amplitude, at a 50 ohm source | | 0.50 | | V peak |
+| Sine amplitude, at the pin | 0.461 | | 0.469 | V peak |
 | Comparator clock | | 5 | | MHz |
 | Comparator clock delay error | -5 | | +5 | ns |
 | vcm source (host) | | vdd/2 through 200 ohm, 10 nF to ground | | |
 | Pad and ESD capacitance on drv and sense | | 2 | | pF |
 
-The benches set 0.5 V peak on a 50 ohm source, so the sine pin sees 461 to 469 mV peak, and every figure below that grows with the drive is taken at that level. For 0.5 V peak at the pin the host must supply up to 543 mV peak behind 50 ohm.
+The benches set 0.5 V peak on a 50 ohm source, so the sine pin sees 461 to 469 mV peak, and every figure below that grows with the drive is taken at that level. No bench has run with 0.5 V peak at the pin itself, for which the host would supply up to 543 mV peak behind 50 ohm (doc/margins.md).
 
 ## Pins
 
