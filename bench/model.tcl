@@ -58,12 +58,14 @@ readout::main {
     foreach part {drive_p drive_n} {
         readout::report ${part}_gain [dict get $parameters $part gain]
         readout::report ${part}_pole_mhz [expr {[dict get $parameters $part pole] * 1e-6}]
+        readout::report ${part}_lag5_error_deg [dict get $parameters $part lag_error]
     }
     readout::report return_input_ms [expr {[dict get $parameters drive_p gin] * 1e3}]
     readout::report return_output_ms [expr {[dict get $parameters drive_p gout] * 1e3}]
     readout::report array_fixed_pf [expr {[dict get $parameters array fixed] * 1e12}]
     readout::report array_unit_ff [expr {[dict get $parameters array unit] * 1e15}]
     readout::report array_conductance_us [expr {[dict get $parameters array conductance] * 1e6}]
+    readout::report array_line_error_ff [expr {([dict get $parameters array fixed] + $code * [dict get $parameters array unit] - [dict get $parameters array at_code]) * 1e15}]
     readout::report tia_rf_kohm [expr {[dict get $parameters tia rf] * 1e-3}]
     readout::report tia_cf_pf [expr {[dict get $parameters tia cf] * 1e12}]
     readout::report tia_gbw_mhz [expr {[dict get $parameters tia gain] * [dict get $parameters tia pole] * 1e-6}]

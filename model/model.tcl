@@ -191,15 +191,21 @@ proc model::drive_parameters {c0 code} {
     lassign [measure::pick $found {*}$names return_re return_im] p_low_re p_low_im p_high_re p_high_im n_low_re n_low_im n_high_re n_high_im return_re return_im
     set drive_p [fit_drive $p_high_re $p_high_im 9.88e6]
     set drive_p [dict merge $drive_p [fit_return $return_re $return_im $p_high_re $p_high_im]]
+    dict set drive_p lag_error [lag_error $drive_p $p_low_re $p_low_im 5e6]
     set drive_n [fit_drive $n_high_re $n_high_im 9.88e6]
     dict set drive_n gin 0.0
     dict set drive_n gout 0.0
-    return [dict create \
-        drive_p $drive_p \
-        drive_n $drive_n \
-        measured [dict create \
-            drive_p [list $p_low_re $p_low_im $p_high_re $p_high_im] \
-            drive_n [list $n_low_re $n_low_im $n_high_re $n_high_im]]]
+    dict set drive_n lag_error [lag_error $drive_n $n_low_re $n_low_im 5e6]
+    return [dict create drive_p $drive_p drive_n $drive_n]
+}
+
+# The fitted pole's lag against the measured lag at another frequency, in
+# degrees, as a check of the single pole.
+proc model::lag_error {fit gain_re gain_im frequency} {
+    set sign [expr {[dict get $fit gain] < 0 ? -1.0 : 1.0}]
+    set measured [expr {-atan2($sign * $gain_im, $sign * $gain_re)}]
+    set model [expr {atan($frequency / [dict get $fit pole])}]
+    return [expr {($model - $measured) * 180.0 / acos(-1)}]
 }
 
 # Array capacitance from drv_n to the top plate at codes 0 and 127, and at
@@ -273,7 +279,6 @@ proc model::tia_parameters {c0 code external} {
     set names {z_dc z_re z_im zin_re zin_im}
     lassign [measure::pick [readout::simulate tia_transimpedance [join $lines \n]] {*}$names] {*}$names
     set fit [fit_tia [list $z_re $z_im] [list $zin_re $zin_im] $z_dc 9.88e6 $external]
-    dict set fit measured [list $z_re $z_im]
     return $fit
 }
 

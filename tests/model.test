@@ -64,6 +64,13 @@ test drive-frequency {the frequency enters the pole: a wrong one misses by its r
     near [dict get $fit pole] [expr {45e6 * 5e6 / 9.88e6}] 1e3
 } -result 1
 
+test drive-lag-check {the lag error at 5 MHz is zero for a one-pole driver and catches a wrong pole} -body {
+    set fit [model::fit_drive {*}[one_pole -0.95 40e6 9.88e6] 9.88e6]
+    set exact [model::lag_error $fit {*}[one_pole -0.95 40e6 5e6] 5e6]
+    set faster [model::lag_error $fit {*}[one_pole -0.95 80e6 5e6] 5e6]
+    list [near $exact 0.0 1e-9] [near $faster [expr {(atan(5.0 / 40) - atan(5.0 / 80)) * 180 / acos(-1)}] 1e-9]
+} -result {1 1}
+
 # RETURNED CURRENT
 test return-known {0.5 mS from the input and 0.45 mS from the output come back} -body {
     set output {0.92 -0.053}
