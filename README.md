@@ -345,7 +345,7 @@ others name their bench, run with `signoff sim` at the corner given.
   model bench adds one a corner and its planted fault reruns it at each
   corner, 8 more, each with about 40 CPU-seconds of block decks, detector
   runs and the model sweep. The
-  whole of .ci/run took 16 min 9 s on 8 cores in a clean clone with an empty
+  whole of .ci/run took 18 min 1 s on 8 cores in a clean clone with an empty
   HOME, against the 30-minute aim. The previous run, without the model, the
   flow and their fault, took 14 min 24 s and 78 CPU-minutes. The CPU time of
   the last run was not summed.
