@@ -5,7 +5,7 @@ log=build/datasheet/detector/spec/detector_sweep/tt/command.log
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# FIGURES OF THE DETECTOR_SWEEP BENCH
+# FIGURES OF THE DETECTOR_SWEEP BENCH (SENSE AT FIVE POINTS)
 awk '$2 == "=" && match($1, /^det_[0-9]+k_v$/) {rm = substr($1, 5) + 0; print rm, $3}' "$log" | sort -n > "$work/det.txt"
 code=$(awk '$1 == "code" && $2 == "=" {print $3}' "$log")
 points=$(wc -l < "$work/det.txt")
