@@ -81,7 +81,12 @@ readout::main {
             $frequencies [dict get $swept levels] $off $resonance
     } else {
         # DETECTOR AT RESONANCE
-        set model_level [lindex [dict get [model::sweep resonance $parameters $c0 $code 9.88e6] levels] 0]
+        # the sweep's own point at 9.88 MHz
+        set index [lsearch -exact -real $frequencies $readout::measure_frequency]
+        if {$index < 0} {
+            error "the sweep grid holds no point at $readout::measure_frequency Hz"
+        }
+        set model_level [lindex [dict get $swept levels] $index]
         set transistor_level [readout::detector $c0 $readout::rm $code]
         set transistor_off [readout::drive_off $c0 $code]
         set error [model::detector_error $model_level $transistor_level $transistor_off]
