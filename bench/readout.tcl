@@ -10,6 +10,8 @@ namespace eval readout {
     variable cm 8.4e-15
     variable reference 1e-12                ;# residual ratio capacitor
     variable pad 2e-12                      ;# pad and ESD on drv and sense, off chip
+    variable vcm_resistance 200             ;# host's vcm source
+    variable vcm_decoupling 10e-9
     variable release 1.0e-6                 ;# reset release after the analog settles
     variable search_clocks 34
 }
@@ -55,13 +57,15 @@ proc readout::fixture {c0 frequency args} {
     variable lm
     variable cm
     variable pad
+    variable vcm_resistance
+    variable vcm_decoupling
     array set option [list -offset 0 -phase 0 -rm $rm]
     array set option $args
     set lines [list \
         "vsupply vdd 0 {vdd}" \
         "vcm_source vcm_source 0 {vdd/2}" \
-        "rcm vcm_source vcm 200" \
-        "ccm vcm 0 10n" \
+        "rcm vcm_source vcm $vcm_resistance" \
+        "ccm vcm 0 $vcm_decoupling" \
         "vref_offset vref_source vcm $option(-offset)" \
         "rref vref_source vref 1k" \
         "vsine sine_source 0 dc {vdd/2} ac 1 sin({vdd/2} $amplitude $frequency 0 0 $option(-phase))" \

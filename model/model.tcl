@@ -3,9 +3,6 @@ source [file join [file dirname [file normalize [info script]]] .. bench readout
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable modules {drive array tia peakdet}
-    variable pad 2e-12                  ;# sense pad, as in the readout's fixture
-    variable vcm_resistance 200         ;# host's vcm source, as in the fixture
-    variable vcm_decoupling 10e-9
     variable hold 5e-12                 ;# peak detector's Ch as drawn, typical
     variable bleed 400e3                ;# peak detector's Rb as drawn, typical
     variable settle 20e-6               ;# model run at each frequency
@@ -123,10 +120,10 @@ proc model::detector_error {model transistors off} {
 # BLOCK DECKS
 # Each block with its loads as in the readout, fed from the bias cell, with
 # the blocks that it does not hold idle on the cell's other outputs.
+# spice/readout.spice is left out, so that no block deck sees the readout's
+# own wiring.
 proc model::block_head {title} {
     variable root
-    variable vcm_resistance
-    variable vcm_decoupling
     return [join [list "* $title" \
         ".include \"[readout::setting SIGNOFF_HEADER]\"" \
         ".include \"[readout::setting SIGNOFF_NETLIST]\"" \
@@ -134,8 +131,8 @@ proc model::block_head {title} {
         ".include \"$root/spice/drive_n.spice\"" \
         "vsupply vdd 0 {vdd}" \
         "vcm_source vcm_source 0 {vdd/2}" \
-        "rcm vcm_source vcm $vcm_resistance" \
-        "ccm vcm 0 $vcm_decoupling" \
+        "rcm vcm_source vcm $readout::vcm_resistance" \
+        "ccm vcm 0 $readout::vcm_decoupling" \
         "xbias vdd 0 ib_drp ib_drn ib_tia ib_pd bias"] \n]
 }
 
@@ -150,8 +147,6 @@ proc model::array_lines {top code} {
 # current that drive_p's divider and feedback return into vcm is kept too,
 # since vcm ripples on the host's source and the TIA amplifies it.
 proc model::drive_parameters {c0 code} {
-    variable vcm_resistance
-    variable vcm_decoupling
     set lines [list [block_head "drive gains"] \
         "vsine sine_source 0 dc {vdd/2} ac 1" \
         "rsine sine_source sine 50" \
@@ -176,7 +171,7 @@ proc model::drive_parameters {c0 code} {
             "print p_${name}_re p_${name}_im n_${name}_re n_${name}_im"
     }
     lappend lines \
-        "let returned = v(vcm) * (1 / $vcm_resistance + j(2 * pi * 9.88e6 * $vcm_decoupling)) / v(sine_source)" \
+        "let returned = v(vcm) * (1 / $readout::vcm_resistance + j(2 * pi * 9.88e6 * $readout::vcm_decoupling)) / v(sine_source)" \
         "let return_re = real(returned)" \
         "let return_im = imag(returned)" \
         "print return_re return_im" \
@@ -355,9 +350,6 @@ proc model::run_peakdet {parameters low high} {
 # clean mid-supply (mid) as their reference, since their block benches
 # measured them against it.
 proc model::readout_deck {title parameters c0 code} {
-    variable pad
-    variable vcm_resistance
-    variable vcm_decoupling
     set drive_p [dict get $parameters drive_p]
     set drive_n [dict get $parameters drive_n]
     set array [dict get $parameters array]
@@ -371,8 +363,8 @@ proc model::readout_deck {title parameters c0 code} {
             [dict get $tia rf] [dict get $tia cf] [dict get $tia gain] [dict get $tia pole] [dict get $tia cin]] \
         [peakdet_card [dict get $parameters peakdet]] \
         "vmid mid 0 [middle]" \
-        "rcm mid vcm $vcm_resistance" \
-        "ccm vcm 0 $vcm_decoupling" \
+        "rcm mid vcm $readout::vcm_resistance" \
+        "ccm vcm 0 $readout::vcm_decoupling" \
         "vsine sine 0 dc [middle] sin([middle] $readout::amplitude 9.88meg)" \
         "ndrive_p sine mid drv vcm drive_p_model" \
         "ndrive_n sine mid drv_n vcm drive_n_model" \
@@ -380,7 +372,7 @@ proc model::readout_deck {title parameters c0 code} {
         "cmotional m1 m2 $readout::cm" \
         "lmotional m2 sense $readout::lm" \
         "c0 drv sense $c0" \
-        "cpad_sense sense 0 $pad" \
+        "cpad_sense sense 0 $readout::pad" \
         "narray drv_n vcm sense array_model" \
         "ntia sense out vcm tia_model" \
         "npeakdet out mid det peakdet_model"] \n]
@@ -419,11 +411,10 @@ proc model::sweep {name parameters c0 code frequencies} {
 
 # ALL PARAMETERS AT THIS CORNER
 proc model::parameters {c0 code} {
-    variable pad
     set parameters [drive_parameters $c0 $code]
     dict set parameters array [array_parameters $code]
     set array_capacitance [expr {[dict get $parameters array fixed] + 127 * [dict get $parameters array unit]}]
-    dict set parameters tia [tia_parameters $c0 $code [expr {$c0 + $pad + $array_capacitance}]]
+    dict set parameters tia [tia_parameters $c0 $code [expr {$c0 + $readout::pad + $array_capacitance}]]
     dict set parameters peakdet [peakdet_parameters]
     return $parameters
 }
