@@ -281,8 +281,10 @@ decks above through the corner's header and netlist, and then prints:
   the resonance extractor (bench/resonance.tcl).
 
 The sweep takes 45 points, 20 kHz apart within 300 kHz of 9.88 MHz and up to
-400 kHz apart outside. Each point runs 20 us from rest, where the detector
-settles within 2 uV, and the whole sweep takes about 18 CPU-seconds.
+400 kHz apart outside. Each point runs 20 us from rest. At tt every point
+read within 2 uV of the same deck run for 40 us (one rerun of the model bench's
+sweep deck outside the benches), and the whole sweep takes about 18
+CPU-seconds (model bench at tt).
 `make sweep` runs the sweep bench alone at one corner and C0 and keeps its
 curve (build/sweep/sweep.txt, drawn by doc/plots/sweep.sh). The steps that
 brought the model within 2.5% of the transistors at every corner are in
