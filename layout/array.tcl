@@ -116,8 +116,9 @@ foreach {row column ring_row ring_column} $spares {
     set owner($row,$column) spare
 }
 
-# Tracks under each inner column, one a net, in this order.
-set track_nets {fixed b0 b1 b2 b3 b4 b5 b6}
+# Track places under each inner column, in this order. The vss track keeps
+# b0's track off the fixed part's, which carries drv_n.
+set track_nets {fixed vss b0 b1 b2 b3 b4 b5 b6}
 set track_pitch 0.6
 
 proc column_x {column} {
@@ -221,9 +222,10 @@ draw_rect metal5 [expr {[column_x 0] + $landing_x - 0.8}] [expr {[row_y 0] - 0.8
     [expr {[column_x 1] + $landing_x}] [expr {[row_y 0] + 0.8}]
 
 # BOTTOM-PLATE TRACKS
-# Each inner column carries one metal 1 track for every net under its plates,
-# so every bit's route has the same length and the same neighbours, and the
-# plates above shield the tracks from the top net. Via2 may not sit under a
+# A column carries a metal 1 track for each net with units under its plates,
+# from the net's bus up to its last unit there, and the plates above shield
+# the tracks from the top net. The vss track runs beside the fixed track and
+# meets the metal 2 shields in the row gaps. Via2 may not sit under a
 # capacitor (capm.8), so each plate drops beside it, right of the capacitor,
 # and a metal 2 stub crosses to its track.
 set bus_nets {fixed b6 b5 b4 b3 b2 b1 b0 centre}
@@ -241,11 +243,27 @@ proc bus_stack {x y} {
 }
 
 for {set column 1} {$column < $grid - 1} {incr column} {
+    # last row of each net in this column
+    array unset last
+    for {set row 1} {$row < $grid - 1} {incr row} {
+        set last($owner($row,$column)) $row
+    }
     foreach net $track_nets {
-        set x [expr {[column_x $column] + ([lsearch $track_nets $net] - 3.5) * $track_pitch}]
+        set x [expr {[column_x $column] + ([lsearch $track_nets $net] - 4) * $track_pitch}]
         set track_x($column,$net) $x
-        draw_rect metal1 [expr {$x - 0.15}] [expr {$bus_y($net) - 0.2}] [expr {$x + 0.15}] [expr {[row_y [expr {$grid - 2}]] + 0.3}]
+    }
+    foreach net [array names last] {
+        if {$net eq "spare"} continue
+        set x $track_x($column,$net)
+        draw_rect metal1 [expr {$x - 0.15}] [expr {$bus_y($net) - 0.2}] [expr {$x + 0.15}] [expr {[row_y $last($net)] + 0.3}]
         bus_stack $x $bus_y($net)
+    }
+    if {[info exists last(fixed)]} {
+        set x $track_x($column,vss)
+        draw_rect metal1 [expr {$x - 0.15}] [expr {$bus_y(fixed) - 0.2}] [expr {$x + 0.15}] [expr {[row_y $last(fixed)] + 0.3}]
+        for {set row 0} {$row < $last(fixed)} {incr row} {
+            draw_via via1 $x [expr {([row_y $row] + [row_y [expr {$row + 1}]]) / 2}] 0.26 0.26 {0 0.05} {0.05 0.05}
+        }
     }
     for {set row 1} {$row < $grid - 1} {incr row} {
         set net $owner($row,$column)
