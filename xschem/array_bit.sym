@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname weight=@weight width=@width length=@length wn=@wn wp=@wp wvn=@wvn wvp=@wvp first_n=@first_n first_p=@first_p second_n=@second_n second_p=@second_p"
-template="name=x1 weight=1 width=4.03 length=4.03 wn=0.42 wp=0.84 wvn=0.42 wvp=0.84 first_n=0.42 first_p=0.84 second_n=0.42 second_p=0.84"
+format="@name @pinlist @symname weight=@weight width=@width length=@length wn=@wn wp=@wp wvn=@wvn wvp=@wvp first_n=@first_n first_p=@first_p second_n=@second_n second_p=@second_p fingers_n=@fingers_n fingers_p=@fingers_p fingers_vn=@fingers_vn fingers_vp=@fingers_vp fingers_first_n=@fingers_first_n fingers_first_p=@fingers_first_p fingers_second_n=@fingers_second_n fingers_second_p=@fingers_second_p"
+template="name=x1 weight=1 width=4.03 length=4.03 wn=0.42 wp=0.84 wvn=0.42 wvp=0.84 first_n=0.42 first_p=0.84 second_n=0.42 second_p=0.84 fingers_n=1 fingers_p=1 fingers_vn=1 fingers_vp=1 fingers_first_n=1 fingers_first_p=1 fingers_second_n=1 fingers_second_p=1"
 }
 V {}
 S {}
