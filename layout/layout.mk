@@ -17,12 +17,20 @@ lvs: layout netlist
 	signoff run signoff/array.toml --only drc,lvs
 
 # EXTRACTION
-# The readout's benches simulate the merged extraction, which signoff/readout.toml names.
+# The readout's benches simulate the merged extraction, which signoff/readout.toml
+# names. The second netlist holds the same array without the wiring that Magic
+# counts inside each MIM's own plates, measured on lone units.
 merged: build/extracted/array_merged.spice
 
-build/extracted/array_merged.spice: build/layout/array.gds build/xschem/array.spice layout/merge.tcl
+build/layout/mim_overlap.txt: layout/mim_overlap.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_overlap.tcl < /dev/null > build/layout/mim_overlap.log 2>&1
+	@if grep -qi 'error' build/layout/mim_overlap.log || [ ! -s $@ ]; then echo "layout/mim_overlap.tcl failed (see build/layout/mim_overlap.log)" >&2; rm -f $@; exit 1; fi
+
+build/extracted/array_merged.spice: build/layout/array.gds build/xschem/array.spice build/layout/mim_overlap.txt layout/merge.tcl
 	signoff extract signoff/array.toml array
-	tclsh layout/merge.tcl build/extracted/array.spice $@
+	tclsh layout/merge.tcl build/extracted/array.spice $@ build/layout/mim_overlap.txt build/extracted/array_no_overlap.spice
 
 pex: merged
 	@$(MAKE) --no-print-directory cal
