@@ -233,6 +233,50 @@ proc measure::residual {va vb frequency reference} {
         conductance [expr {-$omega * $reference * $ratio_im}]]
 }
 
+# ARRAY RANGE
+
+# C0 that the array balances: the C0 whose current, scaled from that of a
+# known c0, cancels the other currents (array and motional branch) along the
+# C0 current's own phase, as the search's sample does. Currents are phasors.
+proc measure::balanced_c0 {c0 c0_current others} {
+    if {[llength $c0_current] != 2} {
+        error "a current is a real and an imaginary part: got '$c0_current'"
+    }
+    lassign [lmap value $c0_current {number $value "current part"}] cr ci
+    set norm [expr {$cr * $cr + $ci * $ci}]
+    if {$norm == 0.0} {
+        error "C0 carries no current"
+    }
+    set along 0.0
+    foreach current $others {
+        if {[llength $current] != 2} {
+            error "a current is a real and an imaginary part: got '$current'"
+        }
+        lassign [lmap value $current {number $value "current part"}] re im
+        set along [expr {$along + ($re * $cr + $im * $ci) / $norm}]
+    }
+    set balanced [expr {-[number $c0 C0] * $along}]
+    if {$balanced <= 0.0} {
+        error "the array current does not oppose the C0 current"
+    }
+    return $balanced
+}
+
+# Margin in percent by which a range end clears its target: a top above it,
+# a bottom below it.
+proc measure::range_margin {end target side} {
+    set end [number $end "range end"]
+    set target [number $target "target"]
+    if {$target <= 0.0} {
+        error "a target of $target F is not a capacitance"
+    }
+    switch -- $side {
+        top {return [expr {100.0 * ($end / $target - 1.0)}]}
+        bottom {return [expr {100.0 * (1.0 - $end / $target)}]}
+    }
+    error "a range end is top or bottom, not '$side'"
+}
+
 # SENSITIVITY
 
 # Detector slope in mV/kOhm over the Rm interval, sign kept: positive when det

@@ -271,6 +271,73 @@ test search-error-missing {a missing balance is an error} -body {
     measure::search_error 44 {}
 } -returnCodes error -match glob -result {*not a number*}
 
+# ARRAY RANGE
+# Currents into virtual grounds at 5 MHz with 1 V on drv: C0 of 3 pF, an
+# array of 2.9 pF through a driver of gain -1.05 and a phase turn, and a
+# motional branch of 11.3 fF.
+proc range_currents {degrees} {
+    set omega [expr {2.0 * acos(-1) * 5e6}]
+    set turn [expr {$degrees * acos(-1) / 180.0}]
+    set array [expr {-1.05 * $omega * 2.9e-12}]
+    list [list 0.0 [expr {$omega * 3e-12}]] \
+         [list [expr {-$array * sin($turn)}] [expr {$array * cos($turn)}]] \
+         [list 0.0 [expr {$omega * 11.3e-15}]]
+}
+
+test range-balance-known {2.9 pF through -1.05, less the motional 11.3 fF, balances 3.0337 pF} -body {
+    lassign [range_currents 0] c0 array motional
+    near [measure::balanced_c0 3e-12 $c0 [list $array $motional]] 3.0337e-12 1e-16
+} -result 1
+
+test range-balance-scale {the balance does not depend on the C0 that gave the reference current} -body {
+    lassign [range_currents 0] c0 array motional
+    set doubled [list 0.0 [expr {2.0 * [lindex $c0 1]}]]
+    near [measure::balanced_c0 6e-12 $doubled [list $array $motional]] 3.0337e-12 1e-16
+} -result 1
+
+test range-balance-turn {an array current turned 2 degrees counts with its cosine} -body {
+    lassign [range_currents 2] c0 array motional
+    near [measure::balanced_c0 3e-12 $c0 [list $array]] [expr {1.05 * 2.9e-12 * cos(2.0 * acos(-1) / 180.0)}] 1e-16
+} -result 1
+
+test range-balance-sign {an array current in phase with C0 is an error} -body {
+    lassign [range_currents 0] c0 array motional
+    set wrong [list 0.0 [expr {-[lindex $array 1]}]]
+    measure::balanced_c0 3e-12 $c0 [list $wrong]
+} -returnCodes error -match glob -result {*does not oppose the C0 current*}
+
+test range-balance-zero {a C0 without current is an error} -body {
+    lassign [range_currents 0] c0 array motional
+    measure::balanced_c0 3e-12 {0.0 0.0} [list $array]
+} -returnCodes error -match glob -result {*C0 carries no current*}
+
+test range-balance-garbled {a garbled current part is an error} -body {
+    lassign [range_currents 0] c0 array motional
+    measure::balanced_c0 3e-12 $c0 [list {0.0 lots}]
+} -returnCodes error -match glob -result {*not a number*}
+
+test range-margin-top {a top of 6.3 pF clears 6.0 pF by 5%} -body {
+    near [measure::range_margin 6.3e-12 6e-12 top] 5.0 1e-9
+} -result 1
+
+test range-margin-bottom {a bottom of 2.85 pF clears 3.0 pF by 5%} -body {
+    near [measure::range_margin 2.85e-12 3e-12 bottom] 5.0 1e-9
+} -result 1
+
+test range-margin-sides {an end beyond its target reads negative, and the two sides differ} -body {
+    list [near [measure::range_margin 5.7e-12 6e-12 top] -5.0 1e-9] \
+         [near [measure::range_margin 3.15e-12 3e-12 bottom] -5.0 1e-9] \
+         [near [measure::range_margin 2.85e-12 3e-12 top] 5.0 1e-9]
+} -result {1 1 0}
+
+test range-margin-side-unknown {a side other than top or bottom is an error} -body {
+    measure::range_margin 6.3e-12 6e-12 upper
+} -returnCodes error -match glob -result {*top or bottom, not 'upper'*}
+
+test range-margin-garbled {a garbled end is an error} -body {
+    measure::range_margin 6.3p 6e-12 top
+} -returnCodes error -match glob -result {*not a number*}
+
 # SENSITIVITY
 test sensitivity-known {10 mV over 4 kOhm is 2.5 mV/kOhm} -body {
     near [measure::sensitivity 1.100 1.090 37e3 41e3] 2.5 1e-9
