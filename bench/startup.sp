@@ -25,16 +25,5 @@ xdrive_n vdd 0 ib_drn vcm vcm drv_n drv_n drive_n
 xtia vdd 0 tia_bias vcm vcm tia_out tia_out tia
 xpeakdet vdd 0 ib_pd vcm tia_out pd_drain pd_drain det peakdet
 
-.control
-save v(vdd) i(vmeas)
-tran 20n 40u
-meas tran ibias_avg avg i(vmeas) from=38u to=40u
-let supply_at = 0.9 * v(vdd)[length(v(vdd)) - 1]
-meas tran t_supply when v(vdd)=$&supply_at rise=1
-let ibias_at = 0.9 * ibias_avg
-meas tran t_bias when i(vmeas)=$&ibias_at cross=last
-let ibias_ua = ibias_avg * 1e6
-let time_us = (t_bias - t_supply) * 1e6
-print ibias_ua time_us
-.endc
+.include ../bench/startup_time.inc
 .end
