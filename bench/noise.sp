@@ -5,7 +5,7 @@ input current noise at 9.88 MHz
 .include ../spice/readout.spice
 .option sparse
 
-xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 vdd det readout
+xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 done det readout
 
 * SUPPLIES AND REFERENCES
 * vcm comes from the host through 200 ohm with its decoupling, which stays
@@ -18,7 +18,8 @@ rref vcm vref 1k
 vclock clk 0 0
 
 * SINE INPUT AT ITS QUIESCENT LEVEL
-vsine sine_source 0 {vdd/2}
+* Its AC source serves the balance runs alone.
+vsine sine_source 0 dc {vdd/2} ac 1
 rsine sine_source sine 50 noisy=0
 
 * BENCH RESONATOR
@@ -33,21 +34,28 @@ lmotional m2 sense 30.9m
 cpad_drv drv 0 2p
 cpad_sense sense 0 2p
 
-* CODE 44
+* CODE
+* Set by the balance below.
 vb0 b0 0 0
 vb1 b1 0 0
-vb2 b2 0 {vdd}
-vb3 b3 0 {vdd}
+vb2 b2 0 0
+vb3 b3 0 0
 vb4 b4 0 0
-vb5 b5 0 {vdd}
+vb5 b5 0 0
 vb6 b6 0 0
+vdone done 0 0
 
 * TEST CURRENT
-iin 0 sense dc 0 ac 1
+* Its AC value is raised after the balance, and the sine's is removed, so
+* that the noise is referred to this source alone.
+iin 0 sense dc 0 ac 0
+
+.include ../bench/balance.inc
 
 .control
+alter vsine acmag = 0
+alter iin acmag = 1
 noise v(xdut.tia_out) iin lin 1 9.88meg 9.88meg
-setplot noise1
 let in_pa = inoise_spectrum * 1e12
 let out_nv = onoise_spectrum * 1e9
 print in_pa out_nv
