@@ -1,6 +1,6 @@
 # Noise and power at a fixed code
 
-The noise and power benches held the array at code 44 at every corner. The calibration at C0 of 4.15 pF ends at code 43 at tt and 28 at ss (cal at tt and ss, extracted array), so at ss the noise row was judged with the array 16 steps from where the readout measures. The noise at ss read 6.46 pA/rtHz at code 44 and 6.23 pA/rtHz at code 28 (the noise deck at ss through signoff's own start-up settings, extracted array).
+The noise and power benches held the array at code 44 at every corner. The calibration at C0 of 4.15 pF ends at code 43 at tt and 28 at ss (cal at tt and ss, extracted array), so at ss the noise row was judged with the array 16 steps from where the readout measures. The noise at ss read 6.46 pA/rtHz at code 44 (the former deck, rerun by hand on the noise bench's netlist at ss with signoff's ngspice settings) and 6.23 pA/rtHz at code 28 (noise at ss, the deck below). Both are on the extracted array. Without signoff's settings the same two runs read 6.51 and 6.28 pA/rtHz.
 
 Cause: the code was written into the decks when the calibration at tt ended near 44, and it was never tied to the corner.
 
