@@ -32,9 +32,21 @@ check-corner:
 	@if [ -z "$(filter $(CORNER),$(CORNERS))" ] || [ "$(words $(CORNER))" != 1 ]; then \
 		echo "make $(MAKECMDGOALS): unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; fi
 
+# Each run goes to a fresh folder, and build/cal/CORNER links to the last run
+# that passed, so a failed run leaves the calibration that make plots redraws.
+# Runs are never moved, since their decks name their own folder.
 cal: check-corner
 	@$(MAKE) --no-print-directory all
-	signoff sim -j 1 signoff/readout.toml cal --corner $(CORNER) --samples 0 --at c0=$(C0) --out build/cal/$(CORNER)
+	@mkdir -p build/cal
+	@last=build/cal/$(CORNER); fresh=$(CORNER).a; \
+	if [ "$$(readlink $$last)" = "$$fresh" ]; then fresh=$(CORNER).b; fi; \
+	rm -rf build/cal/$$fresh; \
+	echo "signoff sim -j 1 signoff/readout.toml cal --corner $(CORNER) --samples 0 --at c0=$(C0) --out build/cal/$$fresh"; \
+	if signoff sim -j 1 signoff/readout.toml cal --corner $(CORNER) --samples 0 --at c0=$(C0) --out build/cal/$$fresh; then \
+		rm -rf $$last; ln -s $$fresh $$last; \
+	else \
+		echo "make cal: this run did not pass and stays in build/cal/$$fresh; $$last keeps the last good calibration" >&2; exit 1; \
+	fi
 
 # MODEL
 osdi: $(OSDI)

@@ -38,6 +38,29 @@ test cal-in-range {a calibration at tt with C0 of 4.15 pF ends near code 43 with
          [expr {[info exists found] && $found >= 41 && $found <= 45}] [regexp {\msat=0\M} $line]
 } -result {0 1 1 1}
 
+# A FAILED RUN AFTER A GOOD ONE
+# Every file of the last good calibration (cal-in-range's run at tt) with its
+# size and time, read through the link that make cal keeps.
+proc calibration_files {folder} {
+    set files {}
+    foreach path [lsort [exec find -L $folder -type f]] {
+        lappend files [string range $path [string length $folder] end] [file size $path] [file mtime $path]
+    }
+    return $files
+}
+
+test cal-garbled-keeps-last {a garbled C0 after a good run leaves that run's folder as it was} -body {
+    set folder [file join $root build cal tt]
+    set deck [file join $folder spec cal tt_c0_4.15p calibration.sp]
+    if {![file exists $deck]} {
+        error "no good calibration at tt with C0 of 4.15 pF in $folder"
+    }
+    set before [calibration_files $folder]
+    lassign [make_cal C0=abc CORNER=tt] code output
+    list $code [string match "*error: C0 = abc is not a capacitance*" $output] \
+         [file exists $deck] [string equal $before [calibration_files $folder]]
+} -result {1 1 1 1}
+
 # OUT OF RANGE
 test cal-above-range {a C0 above the array finishes and reports sat} -body {
     lassign [make_cal C0=9p CORNER=tt] code output
