@@ -20,7 +20,10 @@ xpeakdet vdd vss ib_pd vcm tia_out pd_drain pd_drain det peakdet
 
 * COMPARATOR
 * vref is decoupled on chip, because the latch's kickback through the host's
-* source impedance moved it by 100 mV at each decision.
+* source impedance moved it by 100 mV at each decision. What is left dips
+* vref by 3.6 mV within 1 ns of each clock edge and by 8.6 mV at most about
+* 4 ns later, and vref is back within 0.5 mV after 20 ns (calibration at
+* ss_cold, schematic comparator).
 xcomparator vdd vss clk tia_out vref cmp comparator
-xvref_decouple vref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mf=1 m=1 $ 3.2 pF, kick under 2 mV
+xvref_decouple vref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mf=1 m=1 $ 3.2 pF, kick 3.6 mV within 1 ns, 8.6 mV at most
 .ends readout

@@ -102,7 +102,7 @@ T {2 kOhm, tau about 2 ns with CINP} 50 320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=CINP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 420 2 0 {name=l20 sig_type=std_logic lab=inp_f}
 C {lab_pin.sym} 0 480 2 0 {name=l21 sig_type=std_logic lab=vss}
-T {0.97 pF, keeps the kick of the pair at a few mV common mode} 50 470 0 0 0.15 0.15 {}
+T {0.97 pF. At ss_cold the pair's kick still pulls both filtered inputs down by 55 to 59 mV within 1 ns of each clock edge near balance, but alike: until the latch regenerates, the differential input shrinks by at most 17% of itself (0.9 mV near balance) and never changes sign (calibration at ss_cold, schematic)} 50 470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 250 300 0 0 {name=RINN
 W=0.69
 L=4.2

@@ -29,9 +29,10 @@ C {lab_pin.sym} 20 -370 2 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -430 2 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -400 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {bias diode, 20 uA at 1.3 uA/um so
-every pMOS mirror keeps a low
-Vdsat} 60 -360 0 0 0.15 0.15 {}
+T {bias diode, 22.6 uA at tt (16.7 at
+ss_cold, 27.1 at ff; idle readout,
+schematic), 1.5 uA/um at tt, so every
+pMOS mirror keeps a low Vdsat} 60 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RF
 W=0.35
 L=41.2
@@ -70,7 +71,7 @@ C {lab_pin.sym} 620 -370 2 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -430 2 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l7 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 620 -400 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {tail, 36 x MB, 720 uA at tt} 660 -360 0 0 0.15 0.15 {}
+T {tail, 36 x MB, 763 uA at tt (543 at ss_cold, 923 at ff)} 660 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
 W=5
 L=0.35
@@ -90,8 +91,8 @@ C {lab_pin.sym} 420 -230 2 0 {name=l10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -200 2 0 {name=l12 sig_type=std_logic lab=wb}
 T {lvt pair, 520 um near weak
-inversion: gm 4.4 mS sets the input
-noise. The well is on wb, so Vsg
+inversion: gm 5.0 mS at tt (4.0 at
+ss_cold) sets the input noise. The well is on wb, so Vsg
 rises where the tail falls at ff hot
 and drops near the top of the swing
 at ss cold} 460 -160 0 0 0.15 0.15 {}
@@ -134,11 +135,10 @@ C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {mirror load, L = 4 avoids the 1.6x
 thermal noise the models give at
-L = 2. W/L of 72 keeps d1 near
-0.65 V at ff, 1.62 V, 85 C with the
-bias cell's 1.5x current, so M1
-stays saturated at the bottom of
-the swing} 460 40 0 0 0.15 0.15 {}
+L = 2. W/L of 72 keeps d1 at 0.65 V
+at ff, 1.62 V, 85 C, where the bias
+cell gives 32.3 uA, so M1 stays
+saturated at the bottom of the swing} 460 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M4
 W=6
 L=4
@@ -177,9 +177,11 @@ C {lab_pin.sym} 1820 -370 2 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 -430 2 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=l27 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1820 -400 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {output pMOS, 56 x MB = 1.12 mA at
-rest, twice the peak that the 1 kOhm
-network and the array draw at 0.53 V.
+T {output pMOS, 56 x MB, 1.24 mA at
+rest at tt and 0.90 mA at ss_cold,
+against the 0.56 mA peak that the
+1 kOhm network and the array draw
+from drive_n in the power bench.
 CAB drives its gate from x1, so it
 pushes while M6 pulls} 1860 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6

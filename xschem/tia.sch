@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -430 2 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -370 2 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -400 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {diode for the 20 uA sink on ibias, unit of both mirrors} 70 -380 0 0 0.15 0.15 {}
+T {diode for the bias cell's sink on ibias, 23.2 uA at tt (17.2 at ss_cold, 27.8 at ff; idle readout, schematic), unit of both mirrors} 70 -380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=MT
 W=600
 L=0.5
@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 -280 2 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -250 0 0 {name=l6 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -220 2 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -250 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {60 units, 1.2 mA tail. Twice the first cut's current halves the noise of the pair and the mirror at the input} 70 -230 0 0 0.15 0.15 {}
+T {60 units, a 1.32 mA tail at tt (0.83 mA at ss_cold, 1.68 mA at ff). Twice the first cut's current halves the noise of the pair and the mirror at the input} 70 -230 0 0 0.15 0.15 {}
 T {INPUT PAIR AND LOAD} 380 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M1
 W=600
@@ -69,7 +69,7 @@ C {lab_pin.sym} 420 -430 2 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 -370 2 0 {name=l11 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 -400 2 0 {name=l12 sig_type=std_logic lab=tail}
-T {600 uA near weak inversion for gm at low noise, lvt for headroom at ss_cold} 470 -380 0 0 0.15 0.15 {}
+T {662 uA at tt (414 at ss_cold) near weak inversion, gm 7.7 mS at tt for low noise, lvt for headroom at ss_cold} 470 -380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=M2
 W=600
 L=0.35
@@ -161,7 +161,7 @@ C {lab_pin.sym} 920 -430 2 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 880 -400 0 0 {name=l26 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 920 -370 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -400 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {1.2 mA, same L as M3 at 4 x its width per unit current, for zero systematic offset at tt} 970 -380 0 0 0.15 0.15 {}
+T {1.55 mA at tt, the same L and width per unit current as M3, so n2 sits within 0.2 mV of n1 at tt for zero systematic offset} 970 -380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=M7
 W=600
 L=0.5
@@ -180,7 +180,7 @@ C {lab_pin.sym} 920 -280 2 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -250 0 0 {name=l30 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 -220 2 0 {name=l31 sig_type=std_logic lab=out}
 C {lab_pin.sym} 920 -250 2 0 {name=l32 sig_type=std_logic lab=vdd}
-T {60 units, 1.2 mA, lvt leaves 0.3 V above the top of the swing at ss_cold} 970 -230 0 0 0.15 0.15 {}
+T {60 units, 1.55 mA at tt (1.09 mA at ss_cold), lvt leaves 0.3 V above the top of the swing at ss_cold} 970 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=CC model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -130 2 0 {name=l33 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 900 -70 2 0 {name=l34 sig_type=std_logic lab=cz}
