@@ -15,9 +15,9 @@ The kick was measured in the calibration at ss_cold with C0 of 4.15 pF, the deck
 | Change of inp_f - inn_f until then | 0.38 to 0.86 mV, toward zero | 1.5 to 17% of the input, toward zero |
 | Dip of vref within 1 ns | 3.3 to 3.6 mV | 3.2 to 3.6 mV |
 | Largest dip of vref, 3.4 to 4.1 ns after the edge | 7.9 mV | 7.8 to 8.6 mV |
-| Dip of tia_out within 1 ns | 4.1 to 4.3 mV | 0.3 to 9.4 mV |
+| Dip of tia_out within 1 ns | 4.1 to 4.2 mV | 0.3 to 9.4 mV |
 
-vref is back within 0.5 mV of its level 19 to 20 ns after each edge. The kick is common mode to within the shrink of the differential input before the latch regenerates, which never reverses a decision. After regeneration inp_f - inn_f moves by a further 2 to 4 mV in the direction already decided.
+vref is back within 0.5 mV of its level 19 to 20 ns after each edge. The kick is common mode to within the shrink of the differential input before the latch regenerates, which never reverses a decision. Near balance, inp_f - inn_f moves by a further 3 to 4 mV after regeneration, in the direction already decided.
 
 The currents were taken from the idle readout at each corner: the noise bench's netlist at code 0 with the clock held and the sine at rest, run by hand for 2 us, each device's current read at the end (1.0 to 2.0 CPU-seconds a corner). The peak output current of the drivers comes from the power bench's netlist at tt and ss_cold, run by hand with the drivers' output devices saved (code 43 and 28, 8.6 and 9.1 CPU-seconds).
 
@@ -34,4 +34,4 @@ The currents were taken from the idle readout at each corner: the noise bench's 
 | TIA input device (M1, M2 each) | 662 uA | 603 uA | 414 uA | 839 uA |
 | TIA second stage (M6, M7) | 1.55 mA | 1.41 mA | 1.09 mA | 1.91 mA |
 
-At ff, 1.62 V and 85 C the drivers' sinks give 32.3 uA and d1 sits at 0.65 V. The drive pair's gm is 5.0 mS at tt and 4.0 mS at ss_cold, the TIA pair's 7.7 mS at tt. drive_n's output current peaks at 0.56 mA at tt and 0.54 mA at ss_cold in the power bench, against 1.24 and 0.90 mA at rest. The drive amplifier's tail is 33.8 times its bias diode's current rather than the 36 of the device ratio, because the mirror's drain voltages differ.
+At ff, 1.62 V and 85 C the drivers' sinks give 32.3 uA and d1 sits at 0.65 V. The drive pair's gm is 5.0 mS at tt and 4.0 mS at ss_cold, the TIA pair's 7.7 mS at tt. drive_n's output current peaks at 0.56 mA at tt and 0.54 mA at ss_cold in the power bench, against 1.24 and 0.90 mA at rest. The drive amplifier's tail carries 33.8 times its bias diode's current, against the device ratio of 36.
