@@ -17,10 +17,10 @@ vreset rst_n 0 pwl(0 0 430n 0 430.2n {vdd})
 
 * COMPARATOR STAND-IN
 * Array in pF and TIA output in volts. The net input current goes as
-* C0 - 1.05 Carray, and the TIA inverts it before the comparator sees it.
+* C0 - 1.08 Carray, and the TIA inverts it before the comparator sees it.
 barray carray 0 v=2.4 + 0.035*(u(v(b0)-0.9) + 2*u(v(b1)-0.9) + 4*u(v(b2)-0.9)
 + + 8*u(v(b3)-0.9) + 16*u(v(b4)-0.9) + 32*u(v(b5)-0.9) + 64*u(v(b6)-0.9))
-btia tia 0 v=0.9 - 0.5*({seen} - 1.05*v(carray))
+btia tia 0 v=0.9 - 0.5*({seen} - 1.08*v(carray))
 bcomparator cmp_ideal 0 v={vdd}*u(v(tia) - 0.9)
 rcomparator cmp_ideal cmp 2k
 ccomparator cmp 0 50f

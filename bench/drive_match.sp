@@ -81,7 +81,7 @@ foreach cap 3 6
   set plot_phase = $curplot
 
 * STATIC BALANCE AT 5 MHZ
-* The net TIA input current is j*w*(C0 - 1.05*Carr)*V, so a negative imaginary part
+* The net TIA input current is j*w*(C0 - 1.08*Carr)*V, so a negative imaginary part
 * means the array is too large and the trial bit is cleared.
   setplot const
   let code = 0

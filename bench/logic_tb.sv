@@ -11,7 +11,7 @@ module logic_tb;
   localparam int  LISTED       = 20;
 
   // CIRCUIT
-  localparam real GAIN        = 1.05;   // drv_n over drv
+  localparam real GAIN        = 1.08;   // drv_n over drv, 27/25
   localparam real MOTIONAL_FF = 11.3;   // motional branch at 5 MHz
   localparam real OMEGA       = 2.0 * 3.14159265358979 * 5.0e6;
   localparam real DRIVE_V     = 0.5;

@@ -29,13 +29,13 @@ test model-unknown-corner {make model and make sweep stop on an unknown corner b
 } -result {1 1 1 1}
 
 # IN RANGE
-# The search ends at 43 on the extracted array, and two steps either way
-# are allowed for changes in the drivers.
-test cal-in-range {a calibration at tt with C0 of 4.15 pF ends near code 43 with sat clear} -body {
+# The search ends at 40 on the extracted array through drive_n's gain of
+# 27/25, and two steps either way are allowed for changes in the drivers.
+test cal-in-range {a calibration at tt with C0 of 4.15 pF ends near code 40 with sat clear} -body {
     lassign [make_cal C0=4.15p CORNER=tt] code output
     set line [lsearch -inline -regexp [split $output \n] {^cal tt c0=4\.15p: }]
     list $code [regexp {\mcode=(\d+)\M} $line -> found] \
-         [expr {[info exists found] && $found >= 41 && $found <= 45}] [regexp {\msat=0\M} $line]
+         [expr {[info exists found] && $found >= 38 && $found <= 42}] [regexp {\msat=0\M} $line]
 } -result {0 1 1 1}
 
 # A FAILED RUN AFTER A GOOD ONE
