@@ -13,7 +13,7 @@ namespace eval readout {
     variable vcm_resistance 200             ;# host's vcm source
     variable vcm_decoupling 10e-9
     variable release 1.0e-6                 ;# reset release after the analog settles
-    variable search_clocks 34
+    variable search_clocks 28               ;# done by 27 clocks, the logic bench holds 32
 }
 
 # SETTINGS
@@ -223,7 +223,12 @@ proc readout::release_time {delay} {
 }
 
 # The logic loads Icarus's image from a local link, because ngspice lowers
-# the case of sim_args.
+# the case of sim_args. The decisions need the comparator's input to about
+# 1 mV, an eighth of a step, so the search runs at reltol 1e-3 and a 2 ns step
+# limit. Against the benches' 1e-4 and 1 ns it gave the same codes in 29 to 32
+# CPU-s for 76 to 81 (cal at tt, ss_cold and ff with 4.15, 3.0 and 6.0 pF),
+# and the search_balance row holds every code to the linear circuit's balance.
+# A search that is not done within its clocks fails on the missing done.
 proc readout::calibration_deck {name c0 delay offset} {
     variable root
     variable period
@@ -243,7 +248,8 @@ proc readout::calibration_deck {name c0 delay offset} {
         "vreset rst_n 0 pwl(0 0 $start 0 [expr {$start + 0.2e-9}] $supply)" \
         "xlogic vdd 0 clk rst_n cmp b0 b1 b2 b3 b4 b5 b6 done sat sar_logic" \
         ".save v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(done) v(sat) v(xdut.tia_out)" \
-        ".tran 0.2n $stop 0 1n" \
+        ".option reltol=1e-3" \
+        ".tran 0.2n $stop 0 2n" \
         ".meas tran t_done when v(done)=[expr {$supply / 2}] rise=1" \
         ".meas tran tia_max max v(xdut.tia_out) from=$start to=$stop" \
         ".meas tran tia_min min v(xdut.tia_out) from=$start to=$stop" \
