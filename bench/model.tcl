@@ -1,6 +1,5 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model model.tcl]
-source [file join $here resonance.tcl]
 
 # SWEEP GRID
 # 20 kHz steps within 300 kHz of series resonance, where the -3 dB points
@@ -52,7 +51,7 @@ readout::main {
     set frequencies [sweep_frequencies]
     set swept [model::sweep sweep $parameters $c0 $code $frequencies]
     set off [dict get $swept off]
-    set resonance [resonance::extract $frequencies [dict get $swept levels] $off]
+    set resonance [model::resonance $frequencies $swept [dict get $parameters peakdet block]]
 
     readout::report code $code
     foreach part {drive_p drive_n} {

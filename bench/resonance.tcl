@@ -1,6 +1,7 @@
 namespace eval resonance {
-    namespace export extract quality read_pairs
+    namespace export extract extract_amplitude amplitude quality read_pairs
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    variable floor_margin 1e-3          ;# V above the drive-off level still read as the floor
 }
 
 # INPUT CHECKS
@@ -41,6 +42,36 @@ proc resonance::quality {fr lower upper} {
 # fr, Q, the -3 dB frequencies and the refined peak level of a swept
 # detector level, as a dict (fr, q, lower, upper, peak, width).
 proc resonance::extract {frequencies levels baseline} {
+    locate $frequencies $levels [value $baseline "baseline"] {}
+}
+
+# The same on the input amplitude behind each detector level, so that the
+# -3 dB points lie at 1/sqrt(2) of the peak amplitude. Where offset + slope x
+# amplitude falls below the drive-off level (floor), the detector reads its
+# floor whatever the amplitude, and such a sample must not set a band edge.
+proc resonance::extract_amplitude {frequencies levels reference slope offset floor} {
+    variable floor_margin
+    set floor [value $floor "drive-off level"]
+    set amplitudes [lmap level $levels {amplitude $level $reference $slope $offset}]
+    set limit [amplitude [expr {$floor + $floor_margin}] $reference $slope $offset]
+    locate $frequencies $amplitudes 0.0 $limit
+}
+
+# Input amplitude behind a detector level, through the block bench's line
+# det - reference = offset + slope x amplitude.
+proc resonance::amplitude {level reference slope offset} {
+    set slope [value $slope "detector slope"]
+    if {$slope <= 0.0} {
+        error "detector slope $slope is not positive"
+    }
+    set offset [value $offset "detector offset"]
+    set reference [value $reference "detector reference"]
+    expr {([value $level "detector level"] - $reference - $offset) / $slope}
+}
+
+# The extraction itself. Samples at or below limit lie on the detector's
+# floor, and an empty limit has none.
+proc resonance::locate {frequencies levels baseline limit} {
     set count [llength $frequencies]
     if {$count != [llength $levels]} {
         error "$count frequencies but [llength $levels] levels"
@@ -48,7 +79,6 @@ proc resonance::extract {frequencies levels baseline} {
     if {$count < 5} {
         error "$count points in the sweep, at least 5 are needed"
     }
-    set baseline [value $baseline "baseline"]
 
     # Sort by frequency
     set pairs {}
@@ -108,9 +138,14 @@ proc resonance::extract {frequencies levels baseline} {
     if {$y1 <= $threshold} {
         error "the largest sample lies below the -3 dB level, so the peak is undersampled"
     }
+    if {$limit ne "" && $threshold <= $limit} {
+        error [format "the -3 dB level of %.4g V lies in the detector's dead zone, which reads its floor up to %.4g V" \
+            $threshold $limit]
+    }
     set lower {}
     for {set j [expr {$top - 1}]} {$j >= 0} {incr j -1} {
         if {[lindex $y $j] <= $threshold} {
+            floor_edge $f $y $j $limit lower
             set lower [crossing $f $y $j $threshold]
             break
         }
@@ -121,6 +156,7 @@ proc resonance::extract {frequencies levels baseline} {
     set upper {}
     for {set j [expr {$top + 1}]} {$j <= $last} {incr j} {
         if {[lindex $y $j] <= $threshold} {
+            floor_edge $f $y $j $limit upper
             set upper [crossing $f $y [expr {$j - 1}] $threshold]
             break
         }
@@ -131,6 +167,15 @@ proc resonance::extract {frequencies levels baseline} {
 
     dict create fr $fr q [quality $fr $lower $upper] lower $lower upper $upper \
         peak $peak width [expr {$upper - $lower}]
+}
+
+# A sample on the detector's floor bounds its amplitude only from above, so
+# no band edge can be interpolated from it.
+proc resonance::floor_edge {f y j limit side} {
+    if {$limit ne "" && [lindex $y $j] <= $limit} {
+        error [format "the %s -3 dB point lies next to %.6g Hz, where the detector reads its floor" \
+            $side [lindex $f $j]]
+    }
 }
 
 # Frequency where the line from sample j to sample j+1 meets the threshold.

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. bench readout.tcl]
+source [file join [file dirname [file normalize [info script]]] .. bench resonance.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -407,6 +408,13 @@ proc model::sweep {name parameters c0 code frequencies} {
         lappend levels [lindex [measure::pick $found det_$index] 0]
     }
     return [dict create levels $levels off [lindex [measure::pick $found off_level] 0]]
+}
+
+# fr and Q of the sweep on the detector's input amplitude, through the block
+# bench's line, with the drive-off level as the detector's floor.
+proc model::resonance {frequencies swept block} {
+    lassign $block slope offset
+    resonance::extract_amplitude $frequencies [dict get $swept levels] [middle] $slope $offset [dict get $swept off]
 }
 
 # ALL PARAMETERS AT THIS CORNER

@@ -172,4 +172,48 @@ test error-no-signal {a detector not above its drive-off level is refused} -body
     model::detector_error 1.0 0.9 0.95
 } -returnCodes error -match glob -result {*not above its level*}
 
+# SWEEP RESONANCE
+# A Lorentzian amplitude through det = mid + max(0, offset + slope x amplitude),
+# at 1.62 V with the block line of ss_cold.
+proc sweep_case {} {
+    set frequencies {}
+    for {set step 0} {$step <= 200} {incr step} {
+        lappend frequencies [expr {8e6 + $step * 20e3}]
+    }
+    set levels [lmap frequency $frequencies {
+        set x [expr {2.0 * 49.0 * ($frequency - 9.8787e6) / 9.8787e6}]
+        expr {0.81 + max(0.0, -0.01483 + 0.7346 * 0.14 / sqrt(1.0 + $x * $x))}
+    }]
+    list $frequencies [dict create levels $levels off 0.81]
+}
+
+test sweep-known {the sweep's fr and Q come from the amplitude} -setup {
+    set ::env(SIGNOFF_VDD) 1.62
+} -body {
+    lassign [sweep_case] frequencies swept
+    set found [model::resonance $frequencies $swept {0.7346 -0.01483}]
+    list [near [dict get $found fr] 9.8787e6 9.8787e3] [near [dict get $found q] 49.0 0.49]
+} -result {1 1}
+
+test sweep-swapped {the block's slope and offset swapped are refused} -setup {
+    set ::env(SIGNOFF_VDD) 1.62
+} -body {
+    lassign [sweep_case] frequencies swept
+    model::resonance $frequencies $swept {-0.01483 0.7346}
+} -returnCodes error -result {detector slope -0.01483 is not positive}
+
+test sweep-no-offset {a block line without its offset is refused} -setup {
+    set ::env(SIGNOFF_VDD) 1.62
+} -body {
+    lassign [sweep_case] frequencies swept
+    model::resonance $frequencies $swept {0.7346}
+} -returnCodes error -result {detector offset '' is not a number}
+
+test sweep-no-supply {a bench without its supply setting is refused} -setup {
+    unset -nocomplain ::env(SIGNOFF_VDD)
+} -body {
+    lassign [sweep_case] frequencies swept
+    model::resonance $frequencies $swept {0.7346 -0.01483}
+} -returnCodes error -match glob -result {SIGNOFF_VDD is not set*}
+
 cleanupTests

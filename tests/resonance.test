@@ -196,6 +196,122 @@ test peak-undersampled {a fitted peak far above its sample is an error} -body {
     resonance::extract {9.8e6 9.99e6 10.0e6 10.1e6 10.2e6} {0.1 0.5 1.0 0.999 0.1} 0.0
 } -returnCodes error -match glob -result {*undersampled*}
 
+# DETECTOR LINE
+# Levels of a detector det = reference + max(0, offset + slope x amplitude)
+# driven by a Lorentzian amplitude, with its floor at the reference.
+proc detector_levels {grid fr q reference slope offset height} {
+    lmap amplitude [lorentzian $grid $fr $q 0.0 $height] {
+        expr {$reference + max(0.0, $offset + $slope * $amplitude)}
+    }
+}
+
+test amplitude-known {a level maps back through the line} -body {
+    near [resonance::amplitude 0.9 0.81 0.73 -0.01483] [expr {(0.09 + 0.01483) / 0.73}] 1e-12
+} -result 1
+
+test amplitude-negative-offset {fr and Q on the amplitude with a -14.83 mV offset and the far points on the floor} -body {
+    set grid [model_grid 9.88e6]
+    set levels [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14]
+    set floor [llength [lsearch -all -exact -real $levels 0.81]]
+    list [expr {$floor >= 4}] {*}[check [resonance::extract_amplitude $grid $levels 0.81 0.73 -0.01483 0.81] 9.8787e6 49.0]
+} -result {1 1 1}
+
+test amplitude-positive-offset {fr and Q on the amplitude with a +3.7 mV offset} -body {
+    set grid [model_grid 10.17e6]
+    set levels [detector_levels $grid 10.2e6 35.0 0.9 0.78 0.0037 0.12]
+    check [resonance::extract_amplitude $grid $levels 0.9 0.78 0.0037 0.9037] 10.2e6 35.0
+} -result {1 1}
+
+test amplitude-peak {the peak comes back as an amplitude} -body {
+    set grid [model_grid 9.88e6]
+    set levels [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14]
+    near [dict get [resonance::extract_amplitude $grid $levels 0.81 0.73 -0.01483 0.81] peak] 0.14 1e-3
+} -result 1
+
+test amplitude-falling {a sweep in falling frequency gives the same answer} -body {
+    set grid [model_grid 9.88e6]
+    set levels [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14]
+    set rising [resonance::extract_amplitude $grid $levels 0.81 0.73 -0.01483 0.81]
+    set falling [resonance::extract_amplitude [lreverse $grid] [lreverse $levels] 0.81 0.73 -0.01483 0.81]
+    lmap key {fr q lower upper} {expr {[dict get $rising $key] == [dict get $falling $key]}}
+} -result {1 1 1 1}
+
+test level-above-floor-misses {the same levels taken above the floor read Q over 5% high} -body {
+    set grid [model_grid 9.88e6]
+    set levels [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14]
+    set q [dict get [resonance::extract $grid $levels 0.81] q]
+    list [expr {$q > 1.05 * 49.0}] [expr {$q < 1.25 * 49.0}]
+} -result {1 1}
+
+test level-above-intercept {the level above the line's intercept gives the amplitude's Q} -body {
+    set grid [model_grid 9.88e6]
+    set levels [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14]
+    near [dict get [resonance::extract $grid $levels [expr {0.81 - 0.01483}]] q] \
+        [dict get [resonance::extract_amplitude $grid $levels 0.81 0.73 -0.01483 0.81] q] 1e-9
+} -result 1
+
+test dead-zone-threshold {a -3 dB level inside the dead zone is an error} -body {
+    set grid [model_grid 9.88e6]
+    set levels [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.08 0.15]
+    resonance::extract_amplitude $grid $levels 0.81 0.73 -0.08 0.81
+} -returnCodes error -match glob -result {the -3 dB level of * V lies in the detector's dead zone*}
+
+test dead-zone-edge {a band edge next to a floor sample is an error} -body {
+    set grid [even_grid 9.0e6 250e3 9]
+    set levels [detector_levels $grid 10.0e6 200.0 0.81 0.73 -0.01483 0.14]
+    resonance::extract_amplitude $grid $levels 0.81 0.73 -0.01483 0.81
+} -returnCodes error -result {the lower -3 dB point lies next to 9.75e+06 Hz, where the detector reads its floor}
+
+test dead-zone-upper {an upper band edge next to a floor sample is an error} -body {
+    set grid {9.5e6 9.96e6 9.97e6 9.98e6 9.99e6 10.0e6 10.25e6 10.5e6}
+    set levels [detector_levels $grid 10.0e6 200.0 0.81 0.73 -0.01483 0.14]
+    resonance::extract_amplitude $grid $levels 0.81 0.73 -0.01483 0.81
+} -returnCodes error -result {the upper -3 dB point lies next to 1.025e+07 Hz, where the detector reads its floor}
+
+test line-zero-slope {a zero slope is an error} -body {
+    set grid [model_grid 9.88e6]
+    resonance::extract_amplitude $grid [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14] 0.81 0.0 -0.01483 0.81
+} -returnCodes error -result {detector slope 0.0 is not positive}
+
+test line-negative-slope {a negative slope is an error} -body {
+    set grid [model_grid 9.88e6]
+    resonance::extract_amplitude $grid [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14] 0.81 -0.73 -0.01483 0.81
+} -returnCodes error -result {detector slope -0.73 is not positive}
+
+test line-swapped-negative {slope and offset swapped at a negative offset are an error} -body {
+    set grid [model_grid 9.88e6]
+    resonance::extract_amplitude $grid [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14] 0.81 -0.01483 0.73 0.81
+} -returnCodes error -result {detector slope -0.01483 is not positive}
+
+test line-swapped-positive {slope and offset swapped at a positive offset are an error} -body {
+    set grid [model_grid 10.17e6]
+    resonance::extract_amplitude $grid [detector_levels $grid 10.2e6 35.0 0.9 0.78 0.0037 0.12] 0.9 0.0037 0.78 0.9037
+} -returnCodes error -match glob -result {*not above the baseline*}
+
+test line-missing-offset {a missing offset is an error} -body {
+    set grid [model_grid 9.88e6]
+    resonance::extract_amplitude $grid [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14] 0.81 0.73 {} 0.81
+} -returnCodes error -result {detector offset '' is not a number}
+
+test line-missing-slope {a missing slope is an error} -body {
+    set grid [model_grid 9.88e6]
+    resonance::extract_amplitude $grid [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14] 0.81 {} -0.01483 0.81
+} -returnCodes error -result {detector slope '' is not a number}
+
+test line-garbled-reference {a garbled reference is an error} -body {
+    set grid [model_grid 9.88e6]
+    resonance::extract_amplitude $grid [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14] 0.8l 0.73 -0.01483 0.81
+} -returnCodes error -result {detector reference '0.8l' is not a number}
+
+test line-missing-floor {a missing drive-off level is an error} -body {
+    set grid [model_grid 9.88e6]
+    resonance::extract_amplitude $grid [detector_levels $grid 9.8787e6 49.0 0.81 0.73 -0.01483 0.14] 0.81 0.73 -0.01483 {}
+} -returnCodes error -result {drive-off level '' is not a number}
+
+test line-garbled-level {a garbled detector level is an error} -body {
+    resonance::extract_amplitude {9.7e6 9.8e6 9.85e6 9.9e6 9.95e6} {0.84 0.85 0.9x 0.89 0.84} 0.81 0.73 -0.01483 0.81
+} -returnCodes error -result {detector level '0.9x' is not a number}
+
 # FILES
 test file-missing {a missing sweep file is an error} -body {
     resonance::read_pairs [file join $folder cases sweep_absent.txt]
