@@ -72,6 +72,8 @@ readout::main {
     readout::report tia_cin_pf [expr {[dict get $parameters tia cin] * 1e12}]
     readout::report peakdet_slope [lindex [dict get $parameters peakdet block] 0]
     readout::report peakdet_offset_mv [expr {[lindex [dict get $parameters peakdet block] 1] * 1e3}]
+    readout::report peakdet_hold_pf [expr {[dict get $parameters peakdet hold] * 1e12}]
+    readout::report peakdet_bleed_kohm [expr {[dict get $parameters peakdet bleed] * 1e-3}]
     readout::report fr_mhz [expr {[dict get $resonance fr] * 1e-6}]
     readout::report q [dict get $resonance q]
 

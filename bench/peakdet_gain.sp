@@ -6,7 +6,10 @@ peak detector slope at 9.88 MHz
 * The two amplitudes are the TIA output at resonance for Rm of 41 and 37 kOhm,
 * so the slope is the one that the sensitivity sees. One detector takes both in
 * turn, since the bias cell feeds one.
-.param amplitude=0.122 det_start=0.09
+.param amplitude_low=0.122 amplitude_high=0.135
+.param amplitude={amplitude_low} det_start=0.09
+.csparam amplitude_low={amplitude_low}
+.csparam amplitude_high={amplitude_high}
 
 xdut vdd 0 ib_pd vcm in drain drain det peakdet
 
@@ -39,14 +42,14 @@ set low = "$&det_low_average"
 set supply_level = "$&supply"
 
 * 37 KOHM
-alterparam amplitude=0.135
+alterparam amplitude=$&amplitude_high
 alterparam det_start=0.1
 reset
 tran 0.2n 6u 0 1n
 meas tran det_high_average avg v(det) from=3.976u to=6u
 
-let gain = (det_high_average - $low)/0.013
-let offset_mv = ($low - $supply_level/2 - gain*0.122)*1e3
+let gain = (det_high_average - $low)/(amplitude_high - amplitude_low)
+let offset_mv = ($low - $supply_level/2 - gain*amplitude_low)*1e3
 echo "gain = $&gain"
 echo "offset_mv = $&offset_mv"
 .endc

@@ -4,11 +4,111 @@ source [file join [file dirname [file normalize [info script]]] .. bench resonan
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable modules {drive array tia peakdet}
-    variable hold 5e-12                 ;# peak detector's Ch as drawn, typical
-    variable bleed 400e3                ;# peak detector's Rb as drawn, typical
     variable settle 20e-6               ;# model run at each frequency
-    variable amplitudes {0.122 0.135}   ;# peakdet_gain's two input amplitudes
     variable step 1e-9
+    variable mim_density 2e-15          ;# cap_mim_m3_1 at typical, F/um2
+    variable sheet_resistance 325       ;# res_high_po at typical, ohm per square
+}
+
+# PEAK DETECTOR CONSTANTS
+# Logical lines of a SPICE file, with continuation lines joined.
+proc model::spice_lines {path} {
+    if {![file isfile $path]} {
+        error "'$path' is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# name=value fields of a line as a dict, names in lower case.
+proc model::assignments {line} {
+    regsub -all {\s*=\s*} $line = line
+    set fields {}
+    foreach {- name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)=(\S*)} $line] {
+        dict set fields [string tolower $name] $value
+    }
+    return $fields
+}
+
+# Ch and Rb at typical from their drawn sizes in the peak detector's subcircuit
+# (w and l in um, m in parallel). The kit's perimeter, contact and head terms
+# are left out.
+proc model::detector_parts {path} {
+    variable mim_density
+    variable sheet_resistance
+    set inside 0
+    set devices {}
+    foreach line [spice_lines $path] {
+        if {[regexp -nocase {^\s*\.subckt\s+peakdet\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*(xch|xrb)\s} $line -> name]} {
+            dict set devices [string tolower $name] $line
+        }
+    }
+
+    # SIZES
+    set sizes {}
+    foreach {name model} {xch sky130_fd_pr__cap_mim_m3_1 xrb sky130_fd_pr__res_high_po} {
+        if {![dict exists $devices $name]} {
+            error "$path holds no $name in the peakdet subcircuit"
+        }
+        set line [dict get $devices $name]
+        if {[lsearch -exact -nocase [regexp -all -inline {\S+} $line] $model] < 0} {
+            error "$name in $path is not a $model: '$line'"
+        }
+        set fields [dict merge {m 1} [assignments $line]]
+        foreach key {w l m} {
+            if {![dict exists $fields $key]} {
+                error "$name in $path has no $key"
+            }
+            # the kit takes w and l in um, so a scale suffix is refused
+            set text [dict get $fields $key]
+            if {[catch {resonance::value $text $key} value] || $value <= 0.0} {
+                error "$name in $path has $key = '$text', not a positive plain number"
+            }
+            dict set sizes $name $key $value
+        }
+    }
+
+    set ch [dict get $sizes xch]
+    set rb [dict get $sizes xrb]
+    return [dict create \
+        hold [expr {$mim_density * [dict get $ch w] * [dict get $ch l] * [dict get $ch m]}] \
+        bleed [expr {$sheet_resistance * [dict get $rb l] / ([dict get $rb w] * [dict get $rb m])}]]
+}
+
+# The two input amplitudes of the peakdet_gain bench, from its .param lines.
+proc model::gain_amplitudes {path} {
+    set fields {}
+    foreach line [spice_lines $path] {
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            set fields [dict merge $fields [assignments $line]]
+        }
+    }
+    set amplitudes {}
+    foreach name {amplitude_low amplitude_high} {
+        if {![dict exists $fields $name]} {
+            error "$path sets no $name"
+        }
+        set text [dict get $fields $name]
+        if {[catch {measure::spice_number $text} value] || $value <= 0.0} {
+            error "$path sets $name = '$text', not a positive number"
+        }
+        lappend amplitudes $value
+    }
+    return $amplitudes
 }
 
 # FITS
@@ -279,13 +379,15 @@ proc model::tia_parameters {c0 code external} {
 }
 
 # The block bench's slope and offset, then the model's own line at the same
-# amplitudes, to which they are matched.
+# amplitudes, to which they are matched. Ch and Rb come from the netlist that
+# the block bench simulates.
 proc model::peakdet_parameters {} {
-    variable amplitudes
+    variable root
+    set parts [detector_parts [readout::setting SIGNOFF_NETLIST]]
+    lassign [gain_amplitudes [file join $root bench peakdet_gain.sp]] low high
     lassign [measure::pick [readout::simulate peakdet_block [readout::block_deck peakdet_gain]] gain offset_mv] slope offset_mv
-    lassign $amplitudes low high
-    set own [run_peakdet [dict create slope 1.0 offset 0.0] $low $high]
-    set fit [fit_peakdet $slope [expr {$offset_mv * 1e-3}] {*}$own $low $high]
+    set own [run_peakdet [dict merge $parts {slope 1.0 offset 0.0}] $low $high]
+    set fit [dict merge $parts [fit_peakdet $slope [expr {$offset_mv * 1e-3}] {*}$own $low $high]]
     dict set fit block [list $slope [expr {$offset_mv * 1e-3}]]
     return $fit
 }
@@ -316,10 +418,8 @@ proc model::drive_card {name parameters} {
 }
 
 proc model::peakdet_card {parameters} {
-    variable hold
-    variable bleed
     return [format ".model peakdet_model peakdet slope=%.9g offset=%.9g hold=%.9g bleed=%.9g" \
-        [dict get $parameters slope] [dict get $parameters offset] $hold $bleed]
+        [dict get $parameters slope] [dict get $parameters offset] [dict get $parameters hold] [dict get $parameters bleed]]
 }
 
 # The model's detector alone at two input amplitudes, averaged as

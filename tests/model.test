@@ -172,6 +172,90 @@ test error-no-signal {a detector not above its drive-off level is refused} -body
     model::detector_error 1.0 0.9 0.95
 } -returnCodes error -match glob -result {*not above its level*}
 
+# PEAK DETECTOR CONSTANTS
+# The peak detector's subcircuit as the bench's netlist holds it, after a
+# subcircuit whose own hold capacitor must not be read.
+set detector_netlist {* other
+.subckt other a b
+XCh a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 m=1
+.ends other
+* peakdet
+.subckt peakdet vdd vss ibias vcm in out fb det
+XRz det out vss sky130_fd_pr__res_high_po w=0.35 l=10.5 mult=1 m=1
+XCh det vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
+XRb vcm det vss sky130_fd_pr__res_high_po w=0.35
++ l=430 mult=1 m=1
+.ends peakdet
+}
+
+proc detector_file {changes} {
+    makeFile [string map $changes $::detector_netlist] detector.spice
+}
+
+test parts-known {Ch and Rb as drawn come back at typical} -body {
+    set parts [model::detector_parts [detector_file {}]]
+    list [near [dict get $parts hold] 5e-12 1e-18] [near [dict get $parts bleed] [expr {325 * 430 / 0.35}] 1e-6]
+} -result {1 1}
+
+test parts-sizes {other sizes, in upper case and in parallel, scale each part} -body {
+    set parts [model::detector_parts [detector_file {"w=50 l=50 mf=1 m=1" "W=40 L=25 MF=1 m=2" "w=0.35\n+ l=430" "W = 0.7\n+ L = 430"}]]
+    list [near [dict get $parts hold] 4e-12 1e-18] [near [dict get $parts bleed] [expr {325 * 430 / 0.7}] 1e-6]
+} -result {1 1}
+
+test parts-missing-bleed {a peak detector without Rb is refused} -body {
+    model::detector_parts [detector_file {XRb XRbleed}]
+} -returnCodes error -match glob -result {*holds no xrb in the peakdet subcircuit}
+
+test parts-outside {a hold capacitor outside the peak detector is not taken} -body {
+    model::detector_parts [detector_file {"XCh det vss" "XChold det vss"}]
+} -returnCodes error -match glob -result {*holds no xch in the peakdet subcircuit}
+
+test parts-missing-length {a hold capacitor without its length is refused} -body {
+    model::detector_parts [detector_file {"w=50 l=50" "w=50"}]
+} -returnCodes error -match glob -result {xch in * has no l}
+
+test parts-garbled-width {a garbled width is refused} -body {
+    model::detector_parts [detector_file {"w=50 l=50" "w=5O l=50"}]
+} -returnCodes error -match glob -result {xch in * has w = '5O', not a positive plain number}
+
+test parts-suffix {a width with a scale suffix is refused} -body {
+    model::detector_parts [detector_file {"w=0.35\n+ l=430" "w=0.35u\n+ l=430"}]
+} -returnCodes error -match glob -result {xrb in * has w = '0.35u', not a positive plain number}
+
+test parts-device {a bleed of another resistor type is refused} -body {
+    model::detector_parts [detector_file {"vcm det vss sky130_fd_pr__res_high_po" "vcm det vss sky130_fd_pr__res_xhigh_po"}]
+} -returnCodes error -match glob -result {xrb in * is not a sky130_fd_pr__res_high_po*}
+
+test parts-file {a missing netlist is refused} -body {
+    model::detector_parts [file join [temporaryDirectory] absent.spice]
+} -returnCodes error -match glob -result {*absent.spice' is missing}
+
+test card-parts {the model card carries Ch and Rb} -body {
+    set card [model::peakdet_card {slope 0.8 offset -0.002 hold 5e-12 bleed 399285.714}]
+    list [string match "* hold=5e-12 *" $card] [string match "* bleed=399285.714" $card]
+} -result {1 1}
+
+# PEAKDET_GAIN AMPLITUDES
+test amplitudes-bench {the block bench's own deck gives 0.122 and 0.135 V} -body {
+    model::gain_amplitudes [file join $model::root bench peakdet_gain.sp]
+} -result {0.122 0.135}
+
+test amplitudes-known {amplitudes with suffixes and a continuation line} -body {
+    model::gain_amplitudes [makeFile "gain\n.param amplitude_low=110m\n+ amplitude_high = 0.15 det_start=0.09\n" gain.sp]
+} -result {0.11 0.15}
+
+test amplitudes-missing {a deck without the high amplitude is refused} -body {
+    model::gain_amplitudes [makeFile "gain\n.param amplitude_low=0.122 amplitude=0.135\n" gain.sp]
+} -returnCodes error -match glob -result {*gain.sp sets no amplitude_high}
+
+test amplitudes-garbled {a garbled low amplitude is refused} -body {
+    model::gain_amplitudes [makeFile "gain\n.param amplitude_low=0.1.22 amplitude_high=0.135\n" gain.sp]
+} -returnCodes error -match glob -result {*gain.sp sets amplitude_low = '0.1.22', not a positive number}
+
+test amplitudes-comment {amplitudes in a comment are not read} -body {
+    model::gain_amplitudes [makeFile "gain\n* .param amplitude_low=0.122 amplitude_high=0.135\n" gain.sp]
+} -returnCodes error -match glob -result {*sets no amplitude_low}
+
 # SWEEP RESONANCE
 # A Lorentzian amplitude through det = mid + max(0, offset + slope x amplitude),
 # at 1.62 V with the block line of ss_cold.
