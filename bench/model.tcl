@@ -1,6 +1,5 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model model.tcl]
-source [file join $here resonance.tcl]
 
 # SWEEP GRID
 # 20 kHz steps within 300 kHz of series resonance, where the -3 dB points
@@ -52,7 +51,7 @@ readout::main {
     set frequencies [sweep_frequencies]
     set swept [model::sweep sweep $parameters $c0 $code $frequencies]
     set off [dict get $swept off]
-    set resonance [resonance::extract $frequencies [dict get $swept levels] $off]
+    set resonance [model::resonance $frequencies $swept [dict get $parameters peakdet block]]
 
     readout::report code $code
     foreach part {drive_p drive_n} {
@@ -73,6 +72,8 @@ readout::main {
     readout::report tia_cin_pf [expr {[dict get $parameters tia cin] * 1e12}]
     readout::report peakdet_slope [lindex [dict get $parameters peakdet block] 0]
     readout::report peakdet_offset_mv [expr {[lindex [dict get $parameters peakdet block] 1] * 1e3}]
+    readout::report peakdet_hold_pf [expr {[dict get $parameters peakdet hold] * 1e12}]
+    readout::report peakdet_bleed_kohm [expr {[dict get $parameters peakdet bleed] * 1e-3}]
     readout::report fr_mhz [expr {[dict get $resonance fr] * 1e-6}]
     readout::report q [dict get $resonance q]
 
