@@ -6,8 +6,7 @@ namespace eval model {
     variable modules {drive array tia peakdet}
     variable settle 20e-6               ;# model run at each frequency
     variable step 1e-9
-    variable mim_density 2e-15          ;# cap_mim_m3_1 at typical, F/um2
-    variable sheet_resistance 325       ;# res_high_po at typical, ohm per square
+    variable bleed_voltage 0.1          ;# det above vcm near resonance
 }
 
 # PEAK DETECTOR CONSTANTS
@@ -40,12 +39,10 @@ proc model::assignments {line} {
     return $fields
 }
 
-# Ch and Rb at typical from their drawn sizes in the peak detector's subcircuit
-# (w and l in um, m in parallel). The kit's perimeter, contact and head terms
-# are left out.
+# Ch and Rb as drawn: their lines in the peak detector's subcircuit, moved
+# onto their own nodes (hold, and bleed to ground) for a deck that measures
+# them in the kit's models at the bench's corner.
 proc model::detector_parts {path} {
-    variable mim_density
-    variable sheet_resistance
     set inside 0
     set devices {}
     foreach line [spice_lines $path] {
@@ -58,35 +55,50 @@ proc model::detector_parts {path} {
         }
     }
 
-    # SIZES
-    set sizes {}
-    foreach {name model} {xch sky130_fd_pr__cap_mim_m3_1 xrb sky130_fd_pr__res_high_po} {
+    set parts {}
+    foreach {name model nodes} {xch sky130_fd_pr__cap_mim_m3_1 {hold 0} xrb sky130_fd_pr__res_high_po {bleed 0 0}} {
         if {![dict exists $devices $name]} {
             error "$path holds no $name in the peakdet subcircuit"
         }
         set line [dict get $devices $name]
-        if {[lsearch -exact -nocase [regexp -all -inline {\S+} $line] $model] < 0} {
+        regsub -all {\s*=\s*} $line = line
+        set words [regexp -all -inline {\S+} $line]
+        set at [lsearch -exact -nocase $words $model]
+        if {$at < 0} {
             error "$name in $path is not a $model: '$line'"
         }
-        set fields [dict merge {m 1} [assignments $line]]
-        foreach key {w l m} {
-            if {![dict exists $fields $key]} {
-                error "$name in $path has no $key"
-            }
-            # the kit takes w and l in um, so a scale suffix is refused
-            set text [dict get $fields $key]
-            if {[catch {resonance::value $text $key} value] || $value <= 0.0} {
-                error "$name in $path has $key = '$text', not a positive plain number"
-            }
-            dict set sizes $name $key $value
+        if {$at != [llength $nodes] + 1} {
+            error "$name in $path has [expr {$at - 1}] nodes, not [llength $nodes]: '$line'"
         }
+        if {![regexp -nocase {\ml\s*=} $line] || ![regexp -nocase {\mw\s*=} $line]} {
+            error "$name in $path has no w or l: '$line'"
+        }
+        lappend parts [join [list [lindex $words 0] {*}$nodes {*}[lrange $words $at end]]]
     }
+    return $parts
+}
 
-    set ch [dict get $sizes xch]
-    set rb [dict get $sizes xrb]
-    return [dict create \
-        hold [expr {$mim_density * [dict get $ch w] * [dict get $ch l] * [dict get $ch m]}] \
-        bleed [expr {$sheet_resistance * [dict get $rb l] / ([dict get $rb w] * [dict get $rb m])}]]
+# Ch and Rb at this corner, with Rb at the voltage that it holds in use.
+proc model::measure_parts {parts} {
+    variable bleed_voltage
+    set lines [list "* peak detector's hold capacitor and bleed" \
+        ".include \"[readout::setting SIGNOFF_HEADER]\"" \
+        {*}$parts \
+        "vhold hold 0 dc 0 ac 1" \
+        "vbleed bleed 0 $bleed_voltage" \
+        ".control" \
+        "op" \
+        "let bleed = $bleed_voltage / abs(i(vbleed))" \
+        "print bleed" \
+        "ac lin 1 1e6 1e6" \
+        "let hold = abs(imag(i(vhold))) / (2 * pi * 1e6)" \
+        "print hold" \
+        ".endc"]
+    lassign [measure::pick [readout::simulate peakdet_parts [join $lines \n]] hold bleed] hold bleed
+    if {$hold <= 0.0 || $bleed <= 0.0} {
+        error "the peak detector's Ch of $hold F and Rb of $bleed ohm are not both positive"
+    }
+    return [dict create hold $hold bleed $bleed]
 }
 
 # The two input amplitudes of the peakdet_gain bench, from its .param lines.
@@ -383,7 +395,7 @@ proc model::tia_parameters {c0 code external} {
 # the block bench simulates.
 proc model::peakdet_parameters {} {
     variable root
-    set parts [detector_parts [readout::setting SIGNOFF_NETLIST]]
+    set parts [measure_parts [detector_parts [readout::setting SIGNOFF_NETLIST]]]
     lassign [gain_amplitudes [file join $root bench peakdet_gain.sp]] low high
     lassign [measure::pick [readout::simulate peakdet_block [readout::block_deck peakdet_gain]] gain offset_mv] slope offset_mv
     set own [run_peakdet [dict merge $parts {slope 1.0 offset 0.0}] $low $high]

@@ -192,15 +192,13 @@ proc detector_file {changes} {
     makeFile [string map $changes $::detector_netlist] detector.spice
 }
 
-test parts-known {Ch and Rb as drawn come back at typical} -body {
-    set parts [model::detector_parts [detector_file {}]]
-    list [near [dict get $parts hold] 5e-12 1e-18] [near [dict get $parts bleed] [expr {325 * 430 / 0.35}] 1e-6]
-} -result {1 1}
+test parts-known {Ch and Rb come back as drawn, on their own nodes} -body {
+    model::detector_parts [detector_file {}]
+} -result {{XCh hold 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1} {XRb bleed 0 0 sky130_fd_pr__res_high_po w=0.35 l=430 mult=1 m=1}}
 
-test parts-sizes {other sizes, in upper case and in parallel, scale each part} -body {
-    set parts [model::detector_parts [detector_file {"w=50 l=50 mf=1 m=1" "W=40 L=25 MF=1 m=2" "w=0.35\n+ l=430" "W = 0.7\n+ L = 430"}]]
-    list [near [dict get $parts hold] 4e-12 1e-18] [near [dict get $parts bleed] [expr {325 * 430 / 0.7}] 1e-6]
-} -result {1 1}
+test parts-sizes {other sizes, in upper case, spaced and in parallel, are kept} -body {
+    model::detector_parts [detector_file {"w=50 l=50 mf=1 m=1" "W=40 L=25 MF=1 m=2" "w=0.35\n+ l=430" "W = 0.7\n+ L = 430"}]
+} -result {{XCh hold 0 sky130_fd_pr__cap_mim_m3_1 W=40 L=25 MF=1 m=2} {XRb bleed 0 0 sky130_fd_pr__res_high_po W=0.7 L=430 mult=1 m=1}}
 
 test parts-missing-bleed {a peak detector without Rb is refused} -body {
     model::detector_parts [detector_file {XRb XRbleed}]
@@ -212,15 +210,11 @@ test parts-outside {a hold capacitor outside the peak detector is not taken} -bo
 
 test parts-missing-length {a hold capacitor without its length is refused} -body {
     model::detector_parts [detector_file {"w=50 l=50" "w=50"}]
-} -returnCodes error -match glob -result {xch in * has no l}
+} -returnCodes error -match glob -result {xch in * has no w or l*}
 
-test parts-garbled-width {a garbled width is refused} -body {
-    model::detector_parts [detector_file {"w=50 l=50" "w=5O l=50"}]
-} -returnCodes error -match glob -result {xch in * has w = '5O', not a positive plain number}
-
-test parts-suffix {a width with a scale suffix is refused} -body {
-    model::detector_parts [detector_file {"w=0.35\n+ l=430" "w=0.35u\n+ l=430"}]
-} -returnCodes error -match glob -result {xrb in * has w = '0.35u', not a positive plain number}
+test parts-nodes {a bleed with a node missing is refused} -body {
+    model::detector_parts [detector_file {"XRb vcm det vss" "XRb vcm det"}]
+} -returnCodes error -match glob -result {xrb in * has 2 nodes, not 3*}
 
 test parts-device {a bleed of another resistor type is refused} -body {
     model::detector_parts [detector_file {"vcm det vss sky130_fd_pr__res_high_po" "vcm det vss sky130_fd_pr__res_xhigh_po"}]
@@ -229,6 +223,22 @@ test parts-device {a bleed of another resistor type is refused} -body {
 test parts-file {a missing netlist is refused} -body {
     model::detector_parts [file join [temporaryDirectory] absent.spice]
 } -returnCodes error -match glob -result {*absent.spice' is missing}
+
+# Ch and Rb in the kit's typical models: 50 um square of MIM near 5 pF, and
+# 430 um of res_high_po near 1229 squares of 325 ohm plus its heads.
+test parts-kit {the drawn parts measure near 5 pF and 400 to 440 kOhm at typical} -setup {
+    set header [makeFile ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n" header.spice]
+    set saved [array get ::env]
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_DIR) [makeDirectory parts_runs]
+} -body {
+    set measured [model::measure_parts [model::detector_parts [detector_file {}]]]
+    list [near [dict get $measured hold] 5.0e-12 0.1e-12] \
+         [expr {[dict get $measured bleed] > 400e3 && [dict get $measured bleed] < 440e3}]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result {1 1}
 
 test card-parts {the model card carries Ch and Rb} -body {
     set card [model::peakdet_card {slope 0.8 offset -0.002 hold 5e-12 bleed 399285.714}]
