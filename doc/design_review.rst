@@ -188,8 +188,9 @@ extracted.
        whole allowance that the drive paths had, so the switches alone put
        2.6 uS in phase at 6.0 pF.
      - medium
-     - The drv_n switches were widened twice, to an MSB RonC of 0.116 ns at
-       ss_cold, which left 4.84 uS at ss_cold and 6.0 pF. A 0.14 pF
+     - The drv_n switches were widened twice, to an MSB RonC read then as
+       0.116 ns at ss_cold (0.218 ns with the fingers as drawn, R16), which
+       left 4.84 uS at ss_cold and 6.0 pF. A 0.14 pF
        capacitor across drive_n's R1 then leads drv_n by about 0.5 degree,
        which offsets the switch lag in proportion to the selected array. The
        worst case in the CI run is 1.14 uS, at the same corner and C0.
@@ -420,3 +421,121 @@ clock phases measured); they are answered from the project's runs.
        ratio to the mean step (0.27 to 0.29 over the corners).
      - Rows residual and cal_clocks at ss and ss_cold with 3.0 pF; bench
        array_steps prints centre_ratio.
+
+Review of the signed-off specification
+--------------------------------------
+
+With every row of the specification met and signed off, a review of that
+state by reading and small runs found the cases below. The figures under
+"Covered by" come from the CI run named in the README unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Magic counts the metal 4 over metal 3 inside each MIM's own capm as
+       wiring on top of the kit's MIM model, 1.77 fF a 4.03 um unit. Without
+       it the top of the C0 range at ff, 1.62 V, 85 C was 5.984 pF through
+       drive_n's gain of 1.038, under the 6.0 pF of the specification's
+       range, and the fixed part alone could hold both ends under both
+       readings to about 1% at best.
+     - high
+     - drive_n's gain goes from 21/20 to 27/25 of one unit, which moves both
+       ends alike; the fixed part stays at 63 units. make merged also writes
+       the array without each unit's own overlap (failure note "Array range
+       resting on Magic's count of the MIM overlap").
+     - Project rows array_range_top, array_range_bottom and their
+       no_overlap twins at every corner and at ff, 1.62 V, 85 C, each at
+       least 1%; tests/extraction.test (the plates with and without capm,
+       a lone unit); the tool item magic_mim_overlap in signoff/pending.
+   * - R16
+     - The merge wrote each switch as one device of the summed width, which
+       the kit's models make stronger than the drawn fingers: at ss,
+       1.62 V, 0 C the MSB's nMOS conducted 18.06 mS against 12.37 mS, and
+       its RonC read 0.183 ns against 0.218 ns.
+     - medium
+     - Each merged device keeps its finger width with m and mult equal to
+       the finger count, and the schematic's switches are written the same
+       way.
+     - tests/merge.test (merge-fingers, merge-kit-current,
+       merge-kit-mismatch); bench array_steps prints ronc_msb_ns; rows
+       inphase and cal_mismatch_conductance.
+   * - R17
+     - b0's bottom-plate track ran beside the fixed part's (drv_n) in every
+       column, 107.8 fF from b0's plate to drv_n against 17.0 fF for b1, and
+       every bit's track ran through columns with none of its units.
+     - low
+     - Tracks only where their net has units, up to its last one, and a vss
+       track between the fixed track and b0's; b0's plate now sees 6.5 fF
+       from drv_n. The README no longer claims equal track lengths.
+     - Row array_step_error (array configuration) and project row
+       array_step; LVS of the array.
+   * - R18
+     - MIMs made with m passed no mult, so each bit and the fixed part drew
+       one unit's mismatch sigma, eight times too large for b6.
+     - low
+     - mult equal to m on every MIM in the schematic and the merge.
+     - tests/merge.test (merge-units); rows cal_mismatch and
+       cal_mismatch_conductance.
+   * - R19
+     - The merge's summary counted capacitors as transistors (74 for 64).
+     - low
+     - Counted apart.
+     - tests/merge.test (merge-units).
+   * - R21
+     - At ss_cold the model's detector line has an offset of -14.83 mV, so
+       the far sweep points read the floor and the -3 dB threshold sat
+       4.3 mV high: Q read 55.2 where the levels give 48.6.
+     - medium
+     - fr and Q are taken on the amplitude, mapped back through the block
+       bench's line; a band edge on the floor stops the bench (failure
+       note "Model sweep Q read on the detector's dead zone").
+     - Row sweep_q; tests/resonance.test (a Lorentzian through
+       max(0, offset + slope x amplitude) at both offset signs, the old
+       threshold shown to miss, dead-zone edges refused).
+   * - R22
+     - A bias that never started (2.8 pA with the start-up pull-down
+       removed) read a start-up time of 4.23 us and met its row.
+     - low
+     - Under 5 uA the bench prints an error and no time, so both start-up
+       rows fail (failure note "Start-up time of a bias that never
+       started").
+     - Rows startup_time and startup_current; tests/startup.test; a
+       patched copy stopped at every corner.
+   * - R23
+     - noise.sp and power.sp held code 44 at every corner, where the
+       calibration at 4.15 pF ends at 28 at ss.
+     - low
+     - Both decks take the code from the linear balance at 5 MHz and print
+       it beside the figure.
+     - Rows noise and power; tests/balance.test.
+   * - R24
+     - The model fixed Ch at 5 pF and Rb at 400 kOhm and copied
+       peakdet_gain's two amplitudes.
+     - low
+     - Ch and Rb are measured in the kit's models at the bench's corner from
+       their drawn lines in the netlist (5.03 pF and 428.8 kOhm at tt), and
+       peakdet_gain.sp sets its amplitudes once, where the model reads them.
+     - tests/model.test (parts and amplitudes cases, one in the kit's
+       models); the model bench prints peakdet_hold_pf and
+       peakdet_bleed_kohm.
+   * - R25
+     - ``make cal C0=abc`` emptied build/cal/tt, the last good calibration.
+     - low
+     - Each run goes to a fresh folder, and build/cal/CORNER links to the
+       last one that passed.
+     - tests/make.test (cal-garbled-keeps-last).
+   * - R26
+     - Notes that disagreed with the runs: the comparator's and vref's kick,
+       a 20 uA bias where the cell gives 23.2 uA at tt, and the flow's time.
+     - low
+     - Each note restated from a run (failure note "Notes on the kick and the
+       bias currents that disagreed with the runs").
+     - The runs named in that note; the README's flow time from the CI run.
