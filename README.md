@@ -12,10 +12,10 @@ main figure.
 ```
         +-->[drive_p  x(+1)   ]--> drv ----> resonator (off chip) ---> sense --+
  sine --+                                                                      |
-        +-->[drive_n  x(-1.05)]--> drv_n -->[array 2.4 pF + 7 bits]--> sense --+
+        +-->[drive_n  x(-1.08)]--> drv_n -->[array 2.4 pF + 7 bits]--> sense --+
                                               ^ centre cell, in once done      v
  vcm --> every amplifier                                       [tia  Rf || Cf] --> tia_out
- [bias] --> 20 uA to drive_p, drive_n, tia, peakdet                              |
+ [bias] --> 23 uA to drive_p, drive_n, tia, peakdet                              |
                                                  tia_out -->[peakdet]--> det     |
                                   vref -->[comparator]<--------------------------+
                                    clk -->     | cmp
@@ -101,7 +101,7 @@ make cal C0=4.15p CORNER=tt    # one calibration on transistors and the extracte
 make test                      # the project's own tests
 make layout                    # the array's layout, build/layout/array.gds
 make lvs                       # signoff's DRC and LVS of the array
-make pex                       # the merged extraction, then make cal on it
+make pex                       # the merged extraction and its reading without the MIM overlap, then make cal
 make plots                     # the calibration plot and the layout plot
 make crossings                 # short benches and calibrations at the range crossings (doc/crossings.md)
 make centring                  # calibrations across one array step at tt (doc/centring.md)
@@ -124,7 +124,10 @@ schematics, draws and extracts the array, compiles the logic and runs the
 calibration bench through `signoff sim` on one core, which prints the code,
 sat, the clocks to done, the clock delay and its parts, and the residual. A C0
 outside the array's range still calibrates and reports sat; a C0 that is no
-capacitance, or an unknown corner, stops with an error.
+capacitance, or an unknown corner, stops with an error. Each run goes to a
+fresh folder (build/cal/CORNER.a or .b), and build/cal/CORNER links to the
+last run that passed, which `make plots` redraws, so a failed run loses
+nothing.
 
 `.ci/run` installs what the scripts use, builds everything from source, runs
 `make test`, runs `signoff run` whole on signoff/array.toml and
@@ -140,10 +143,10 @@ and change nothing else.
 
 | Block | Kind | Ports | Function |
 |---|---|---|---|
-| bias | xschem | vdd vss ib_drp ib_drn ib_tia ib_pd | constant-gm reference with res_high_po and a start-up branch, four 20 uA sinks |
+| bias | xschem | vdd vss ib_drp ib_drn ib_tia ib_pd | constant-gm reference with res_high_po and a start-up branch, four sinks of about 23 uA at tt (17 at ss_cold, 28 at ff) |
 | drive_amp | xschem | vdd vss ibias inp inn out | two-stage Miller op-amp with an lvt input pair on a biased well and a class-AB output, used by both drivers |
 | drive_p | SPICE | vdd vss ibias vcm in out fb | drive_amp behind a 1:1 divider, gain +1 |
-| drive_n | SPICE | vdd vss ibias vcm in out fb | drive_amp inverting, R2/R1 = 21/20 from equal res_high_po units |
+| drive_n | SPICE | vdd vss ibias vcm in out fb | drive_amp inverting, R2/R1 = 27/25 from equal res_high_po units (778 and 840 ohm) |
 | array | xschem, drawn | vdd vss vcm drv_n top b0..b6 centre | 63 fixed units and bits of 2^k units of cap_mim_m3_1 (4.03 um square), a 2 um square centring cell, bottom plates switched between drv_n and vcm by lvt gates |
 | tia | xschem | vdd vss ibias vcm in out fb | two-stage Miller op-amp with Rf and Cf from fb to in |
 | peakdet | xschem | vdd vss ibias vcm in out fb det | OTA and charging pMOS (drain on out), Rz to the hold capacitor on det, bleed resistor to vcm |
