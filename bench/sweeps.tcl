@@ -217,7 +217,7 @@ and"
     # SINE INPUT
     puts $handle "## Sine input\n"
     puts $handle "The sine pin feeds drive_p's input divider (two 1.0 kOhm res_high_po to vcm) and\
-drive_n's 1.0 kOhm R1 to its virtual ground in parallel. The bench takes v(sine) over the current\
+drive_n's 778 ohm R1 to its virtual ground in parallel. The bench takes v(sine) over the current\
 that the fixture's 50 ohm source delivers into the pin, at codes 0 and 127 with C0 of 4.15 pF and\
 the resonator connected. The table gives the lower of the two codes' figures and the higher source\
 voltage. The fixture holds no pad capacitance on the sine pin.\n"
