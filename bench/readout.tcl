@@ -13,7 +13,7 @@ namespace eval readout {
     variable vcm_resistance 200             ;# host's vcm source
     variable vcm_decoupling 10e-9
     variable release 1.0e-6                 ;# reset release after the analog settles
-    variable search_clocks 28               ;# done by 27 clocks, the logic bench holds 32
+    variable search_clocks 28               ;# done by 26 clocks, the logic bench holds 32
 }
 
 # SETTINGS

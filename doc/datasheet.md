@@ -5,10 +5,10 @@ bonny-null reads a Butterworth-Van Dyke resonator for an implantable biochemical
 ```
         +-->[drive_p  x(+1)   ]--> drv ----> resonator (off chip) ---> sense --+
  sine --+                                                                      |
-        +-->[drive_n  x(-1.05)]--> drv_n -->[array 2.4 pF + 7 bits]--> sense --+
+        +-->[drive_n  x(-1.08)]--> drv_n -->[array 2.4 pF + 7 bits]--> sense --+
                                               ^ centring cell, in once done    v
  vcm --> every amplifier                                       [tia  Rf || Cf] --> tia_out
- [bias] --> 20 uA to drive_p, drive_n, tia, peakdet                              |
+ [bias] --> 23 uA to drive_p, drive_n, tia, peakdet                              |
                                                  tia_out -->[peakdet]--> det     |
                                   vref -->[comparator]<--------------------------+
                                    clk -->     | cmp
@@ -18,13 +18,13 @@ bonny-null reads a Butterworth-Van Dyke resonator for an implantable biochemical
 
 ## Features
 
-- C0 from 3.0 to 6.0 pF cancelled at start-up to within 65 fF at the four corners with the comparator and TIA offset bound, 10 fF typical, and 89 fF at ff, 1.62 V and 85 C.
+- C0 from 3.0 to 6.0 pF cancelled at start-up to within 68 fF at the four corners with the comparator and TIA offset bound, 0.2 fF typical, and 77 fF at ff, 1.62 V and 85 C. The C0 range clears both ends by at least 2.3% at every corner, whether or not the MIMs' own overlap is counted.
 - Seven-bit binary array of cap_mim_m3_1 units on a common centroid, with a centring cell that halves the quantisation error.
-- Calibration done 23 clocks (4.6 us) after reset release, 27 when the search ends at code 0.
-- Sensitivity of 2.55 mV/kOhm or more at det over Rm of 37 to 41 kOhm at 9.88 MHz.
-- Input current noise of 6.5 pA/rtHz or less at 9.88 MHz.
+- Calibration done 23 clocks (4.6 us) after reset release, 26 when the search ends at code 0.
+- Sensitivity of 2.50 mV/kOhm or more at det over Rm of 37 to 41 kOhm at 9.88 MHz.
+- Input current noise of 6.2 pA/rtHz or less at 9.88 MHz.
 - 12.7 mW while measuring.
-- A Verilog-A model for system work, within 2.5% of the transistors at det.
+- A Verilog-A model for system work, within 3.1% of the transistors at det.
 
 ## Operating conditions
 
@@ -37,13 +37,13 @@ bonny-null reads a Butterworth-Van Dyke resonator for an implantable biochemical
 | Sine frequency, calibration | | 5 | | MHz |
 | Sine frequency, measurement (series resonance) | | 9.88 | | MHz |
 | Sine amplitude, at a 50 ohm source | | 0.50 | | V peak |
-| Sine amplitude, at the pin | 0.461 | | 0.469 | V peak |
+| Sine amplitude, at the pin | 0.454 | | 0.464 | V peak |
 | Comparator clock | | 5 | | MHz |
 | Comparator clock delay error | -5 | | +5 | ns |
 | vcm source (host) | | vdd/2 through 200 ohm, 10 nF to ground | | |
 | Pad and ESD capacitance on drv and sense | | 2 | | pF |
 
-The benches set 0.5 V peak on a 50 ohm source, so the sine pin sees 461 to 469 mV peak, and every figure below that grows with the drive is taken at that level. No bench has run with 0.5 V peak at the pin itself, for which the host would supply up to 543 mV peak behind 50 ohm (doc/margins.md).
+The benches set 0.5 V peak on a 50 ohm source, so the sine pin sees 454 to 464 mV peak, and every figure below that grows with the drive is taken at that level. No bench has run with 0.5 V peak at the pin itself, for which the host would supply up to 551 mV peak behind 50 ohm and 1.02 mA peak would flow into the pin (doc/margins.md).
 
 ## Pins
 
@@ -52,7 +52,7 @@ The benches set 0.5 V peak on a 50 ohm source, so the sine pin sees 461 to 469 m
 | vdd, vss | supply | 1.8 V supply and ground |
 | vcm | input | mid-supply reference from the host, vdd/2 |
 | vref | input | comparator reference, tied to vcm by the host; decoupled on chip by 3.2 pF |
-| sine | input | drive sine, 5 MHz during calibration and 9.88 MHz while measuring; 584 to 762 ohm, resistive |
+| sine | input | drive sine, 5 MHz during calibration and 9.88 MHz while measuring; 491 to 641 ohm, resistive |
 | drv | output | in-phase drive to the resonator's first terminal |
 | sense | input | TIA input, the resonator's second terminal |
 | clk | input | comparator clock, 5 MHz, rising edge at the sine's rising zero crossing plus the clock delay |
@@ -65,53 +65,54 @@ The calibration logic sar_cal has the ports clk, rst_n (asynchronous assertion, 
 
 ## Electrical characteristics
 
-Worst values over the four corners of the specification (tt at 1.8 V and 27 C; ss at 1.62 V and 85 C and ff at 1.98 V and 0 C, both with res and cap at their own extreme; ss_cold at 1.62 V and 0 C with res and cap high), with the source of each figure. "Extracted" means transistors from the schematics with the array from its merged extraction. Every figure comes from `signoff run` in one `.ci/run` on 2026-12-20 (CI run), in a clean clone.
+Worst values over the four corners of the specification (tt at 1.8 V and 27 C; ss at 1.62 V and 85 C and ff at 1.98 V and 0 C, both with res and cap at their own extreme; ss_cold at 1.62 V and 0 C with res and cap high), with the source of each figure. "Extracted" means transistors from the schematics with the array from its merged extraction. Every figure comes from `signoff run` in one `.ci/run` on 2026-12-21 (CI run), in a clean clone.
 
 | Parameter | Conditions | Limit | Worst | Source | Run |
 |---|---|---|---|---|---|
-| Residual C0 after calibration | tt, 4.15 pF, no offset | 150 fF max | 10.4 fF | extracted | CI run |
-| Residual C0 after calibration | every corner, 3.0, 4.15 and 6.0 pF, 10 mV offset at each sign | 150 fF max | 64.8 fF | extracted | CI run |
-| Residual C0, stretch | same | 60 fF max | 64.8 fF (2 of 24 over) | extracted | CI run |
-| Residual C0 at ff, 1.62 V, 85 C | 4.15 and 6.0 pF, 10 mV offset | 150 fF max | 89.0 fF | extracted | CI run |
-| In-phase conductance left after calibration | every corner and C0 | 5 uS max | 1.57 uS | extracted | CI run |
-| Clocks from reset release to done | every corner and C0 | 64 max | 23 | extracted | CI run |
+| Residual C0 after calibration | tt, 4.15 pF, no offset | 150 fF max | 0.23 fF | extracted | CI run |
+| Residual C0 after calibration | every corner, 3.0, 4.15 and 6.0 pF, 10 mV offset at each sign | 150 fF max | 67.3 fF | extracted | CI run |
+| Residual C0, stretch | same | 60 fF max | 67.3 fF (1 of 24 over) | extracted | CI run |
+| Residual C0 at ff, 1.62 V, 85 C | 4.15 and 6.0 pF, 10 mV offset | 150 fF max | 76.7 fF | extracted | CI run |
+| In-phase conductance left after calibration | every corner and C0 | 5 uS max | 2.32 uS | extracted | CI run |
+| Clocks from reset release to done | every corner and C0 | 64 max | 26 | extracted | CI run |
 | Comparator and TIA offset, 3 sigma | tt, 30 samples | 10 mV max | 6.2 mV | extracted | CI run |
-| Sensitivity at det | Rm 37 to 41 kOhm, 9.88 MHz | 1.8 mV/kOhm min | 2.55 mV/kOhm | extracted | CI run |
+| Sensitivity at det | Rm 37 to 41 kOhm, 9.88 MHz | 1.8 mV/kOhm min | 2.50 mV/kOhm | extracted | CI run |
 | TIA transimpedance | 9.88 MHz, C0 6.0 pF | 7.5 kOhm min | 11.2 kOhm | extracted | CI run |
-| TIA phase margin | C0 6.0 pF | 55 deg min | 87.8 deg | extracted | CI run |
-| Input current noise | 9.88 MHz, C0 4.15 pF, drivers included, tt and ss | 8 pA/rtHz max | 6.46 pA/rtHz | extracted, .noise | CI run |
-| Drive amplifier phase margin | drive_p, drive_n | 55 deg min | 61.0 deg | extracted | CI run |
+| TIA phase margin | C0 6.0 pF | 55 deg min | 87.9 deg | extracted | CI run |
+| Input current noise | 9.88 MHz, C0 4.15 pF at its calibrated code, drivers included, tt and ss | 8 pA/rtHz max | 6.17 pA/rtHz | extracted, .noise | CI run |
+| Drive amplifier phase margin | drive_p, drive_n | 55 deg min | 63.7 deg | extracted | CI run |
 | Peak detector phase margin | | 45 deg min | 80.7 deg | schematic | CI run |
 | Bias current after the supply ramp | | 5 uA min | 17.1 uA | schematic | CI run |
 | Bias start-up time from 90% of the supply | | 10 us max | -0.36 us | schematic | CI run |
 | Power while measuring | tt | 18 mW max | 12.7 mW | extracted | CI run |
-| Array step error | 128 codes | 10 fF max | 4.17 fF | extracted | CI run |
-| Model det against transistors | 9.88 MHz, Rm 39 kOhm, calibrated code, C0 4.15 pF | 5% max | 2.52% | model and extracted | CI run |
-| Model series resonance | 8 to 12 MHz sweep, calibrated code | 9.830 to 9.928 MHz | 9.8714 MHz | model | CI run |
-| Model quality factor | same | 34.3 to 63.7 | 55.2 | model | CI run |
+| Array step error | 128 codes | 10 fF max | 1.78 fF | extracted | CI run |
+| C0 range beyond 3.0 and 6.0 pF | code 0 and 127 through both drivers, 5 MHz, every corner and ff at 1.62 V and 85 C, with and without the MIMs' own overlap | 1% min | 2.36% | extracted | CI run |
+| Model det against transistors | 9.88 MHz, Rm 39 kOhm, calibrated code, C0 4.15 pF | 5% max | 3.07% | model and extracted | CI run |
+| Model series resonance | 8 to 12 MHz sweep, calibrated code | 9.830 to 9.928 MHz | 9.8750 MHz | model | CI run |
+| Model quality factor | same, on the detector's input amplitude | 34.3 to 63.7 | 48.7 | model | CI run |
 | Logic routing violations | stock OpenROAD flow, sky130hd | 0 | 0 | routed logic | CI run |
 | Logic setup slack | slow and fast, 5% derate | 0 ns min | 19.37 ns | routed logic | CI run |
 | Logic hold slack | slow and fast, 5% derate | 0 ns min | 0.197 ns | routed logic | CI run |
 
-The noise figure is an estimate from .noise on the linear circuit, since ngspice has no periodic noise analysis. The two stretch rows (residual at 60 fF, noise at 4 pA/rtHz) are printed and gate nothing, and both are missed. At ss with res and cap low (1.62 V, 0 C), outside the four corners, the second harmonic at the comparator's sampling instant reads up to 4.29 mV against the project's own 2 mV bound, while the calibrations there still end on the linear balance (doc/crossings.md).
+The noise figure is an estimate from .noise on the linear circuit, since ngspice has no periodic noise analysis. The two stretch rows (residual at 60 fF, noise at 4 pA/rtHz) are printed and gate nothing, and both are missed. At ss with res and cap low (1.62 V, 0 C), outside the four corners, the second harmonic at the comparator's sampling instant reads up to 3.81 mV against the project's own 2 mV bound, while the calibrations there still end on the linear balance (doc/crossings.md).
 
 ## Calibration sequence
 
 1. Power up with rst_n low. The bias settles before the supply reaches 90%.
-2. Drive the sine at 5 MHz and tie vref to vcm. Clock the comparator at 5 MHz, each rising edge at the sine's rising zero crossing plus the clock delay: drive_p's lag to drv, the TIA's lag beyond its inversion and the comparator filter's lag, each at 5 MHz (about 24 ns at tt and 30 ns at ss_cold). The calibration holds its code with the clock 5 ns early or late at tt and ss_cold and every C0 (doc/margins.md).
+2. Drive the sine at 5 MHz and tie vref to vcm. Clock the comparator at 5 MHz, each rising edge at the sine's rising zero crossing plus the clock delay: drive_p's lag to drv, the TIA's lag beyond its inversion and the comparator filter's lag, each at 5 MHz (about 24 ns at tt and 30 ns at ss_cold). With the clock 5 ns early or late at tt and ss_cold and every C0 the code moves at most to the neighbour that the linear balance moves to, and 10 ns at 4.15 pF moves no code (doc/margins.md).
 3. Release rst_n. sar_cal starts from code 1000000 and takes three clocks a bit: the code changes on a falling edge, the comparator decides on the rising edge two and a half clocks later, and cmp is registered on the next falling edge.
-4. done rises 23 clocks after release (27 when the search ends at code 0) and switches the centring cell in. Check sat: a set sat means that C0 lies outside the array's range.
-5. Move the sine to 9.88 MHz. The resonator rings up with a 1.6 us time constant and the detector bleeds with about 2 us, so det settles within about 10 us. It falls by 2.55 mV or more for each kOhm that Rm rises.
+4. done rises 23 clocks after release (26 when the search ends at code 0) and switches the centring cell in. Check sat: a set sat means that C0 lies outside the array's range.
+5. Move the sine to 9.88 MHz. The resonator rings up with a 1.6 us time constant and the detector bleeds with about 2 us, so det settles within about 10 us. It falls by 2.50 mV or more for each kOhm that Rm rises.
 
 ![Calibration at tt](plots/calibration.png)
 
-One calibration at tt with C0 of 4.15 pF (`make plots`, extracted): the TIA output at 5 MHz and the array code, which settles at 43 after 23 clocks.
+One calibration at tt with C0 of 4.15 pF (`make plots`, extracted): the TIA output at 5 MHz and the array code, which settles at 40 after 23 clocks.
 
 ## Measurement
 
 ![Detector output against Rm](plots/detector.png)
 
-det against Rm at tt with the code that calibration sets at 4.15 pF (`make datasheet`, extracted): 1.0132 V at 37 kOhm to 1.0021 V at 41 kOhm, 2.78 mV/kOhm.
+det against Rm at tt with the code that calibration sets at 4.15 pF, 40 (`make datasheet`, extracted): 1.0084 V at 37 kOhm to 0.9974 V at 41 kOhm, 2.74 mV/kOhm.
 
 ![TIA transimpedance](plots/transimpedance.png)
 
@@ -119,7 +120,7 @@ The TIA's transimpedance with C0 of 6.0 pF and the whole array at each corner (`
 
 ![Model sweep](plots/model_sweep.png)
 
-The model swept from 8 to 12 MHz at tt with C0 of 4.15 pF and the calibrated code 43 (`make sweep`, model): fr of 9.8779 MHz and Q of 49.5, with the -3 dB points at 9.7807 and 9.9801 MHz.
+The model swept from 8 to 12 MHz at tt with C0 of 4.15 pF and the calibrated code 40 (`make sweep`, model): fr of 9.8753 MHz and Q of 48.8, taken on the detector's input amplitude, with the -3 dB points at 9.7742 and 9.9766 MHz.
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Clock margin and sine input
 
-Written by `make margins` (bench/sweeps.tcl) on 2026-12-20 at commit 99e1776, from `signoff sim signoff/readout.toml` with the clock_margin and sine_input benches. Both simulate the whole readout on transistors, every block from its schematic and the array from its merged extraction. The corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff (1.98 V, 0 C, res and cap low).
+Written by `make margins` (bench/sweeps.tcl) on 2026-12-21 at commit 5cb3346, from `signoff sim signoff/readout.toml` with the clock_margin and sine_input benches. Both simulate the whole readout on transistors, every block from its schematic and the array from its merged extraction. The corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff (1.98 V, 0 C, res and cap low).
 
 ## Clock margin
 
@@ -8,55 +8,55 @@ The comparator clock, reset release included, is moved by the shift from the del
 
 | Corner | C0 (pF) | Offset (mV) | Shift (ns) | Clock delay (ns) | Code | Code change | Balance (code) | Balance move (steps) | Clocks | Residual (fF) | In-phase (uS) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.00 | 0 | -5 | 19.34 | 13 | 0 | 13.945 | +0.020 | 23 | +14.7 | +0.19 |
-| tt | 3.00 | 0 | 0 | 24.34 | 13 | 0 | 13.925 | +0.000 | 23 | +14.7 | +0.19 |
-| tt | 3.00 | 0 | +5 | 29.34 | 13 | 0 | 13.906 | -0.019 | 23 | +14.7 | +0.19 |
-| tt | 4.15 | 0 | -5 | 19.34 | 43 | 0 | 43.331 | +0.019 | 23 | -10.4 | +0.16 |
-| tt | 4.15 | 0 | 0 | 24.34 | 43 | 0 | 43.312 | +0.000 | 23 | -10.4 | +0.16 |
-| tt | 4.15 | 0 | +5 | 29.34 | 43 | 0 | 43.293 | -0.019 | 23 | -10.4 | +0.16 |
-| tt | 6.00 | 0 | -5 | 19.36 | 90 | 0 | 90.630 | +0.038 | 23 | -1.6 | -0.36 |
-| tt | 6.00 | 0 | 0 | 24.36 | 90 | 0 | 90.592 | +0.000 | 23 | -1.6 | -0.36 |
-| tt | 6.00 | 0 | +5 | 29.36 | 90 | 0 | 90.555 | -0.037 | 23 | -1.6 | -0.36 |
-| tt | 4.15 | 0 | -10 | 14.34 | 43 | 0 | 43.352 | +0.040 | 23 | -10.4 | +0.16 |
-| tt | 4.15 | 0 | +10 | 34.34 | 43 | 0 | 43.273 | -0.039 | 23 | -10.4 | +0.16 |
-| tt | 4.15 | +10 | -5 | 19.34 | 44 | 0 | 44.466 | +0.032 | 23 | -49.4 | +0.12 |
-| tt | 4.15 | +10 | 0 | 24.34 | 44 | 0 | 44.434 | +0.000 | 23 | -49.4 | +0.12 |
-| tt | 4.15 | +10 | +5 | 29.34 | 44 | 0 | 44.429 | -0.005 | 23 | -49.4 | +0.12 |
-| tt | 4.15 | -10 | -5 | 19.34 | 42 | 0 | 42.195 | +0.004 | 23 | +28.6 | +0.20 |
-| tt | 4.15 | -10 | 0 | 24.34 | 42 | 0 | 42.191 | +0.000 | 23 | +28.6 | +0.20 |
-| tt | 4.15 | -10 | +5 | 29.34 | 42 | 0 | 42.159 | -0.032 | 23 | +28.6 | +0.20 |
-| ss_cold | 3.00 | 0 | -5 | 24.79 | 3 | 0 | 3.268 | -0.017 | 23 | -7.8 | +1.05 |
-| ss_cold | 3.00 | 0 | 0 | 29.79 | 3 | 0 | 3.285 | +0.000 | 23 | -7.8 | +1.05 |
-| ss_cold | 3.00 | 0 | +5 | 34.78 | 3 | 0 | 3.300 | +0.015 | 23 | -7.8 | +1.05 |
-| ss_cold | 4.15 | 0 | -5 | 24.79 | 28 | 0 | 28.659 | -0.002 | 23 | +7.7 | +0.58 |
-| ss_cold | 4.15 | 0 | 0 | 29.79 | 28 | 0 | 28.661 | +0.000 | 23 | +7.7 | +0.58 |
-| ss_cold | 4.15 | 0 | +5 | 34.79 | 28 | 0 | 28.660 | -0.001 | 23 | +7.7 | +0.58 |
-| ss_cold | 6.00 | 0 | -5 | 24.81 | 69 | 0 | 69.489 | +0.026 | 23 | -6.3 | -0.18 |
-| ss_cold | 6.00 | 0 | 0 | 29.81 | 69 | 0 | 69.463 | +0.000 | 23 | -6.3 | -0.18 |
-| ss_cold | 6.00 | 0 | +5 | 34.81 | 69 | 0 | 69.434 | -0.029 | 23 | -6.3 | -0.18 |
-| ss_cold | 4.15 | 0 | -10 | 19.79 | 28 | 0 | 28.653 | -0.008 | 23 | +7.7 | +0.58 |
-| ss_cold | 4.15 | 0 | +10 | 39.79 | 29 | +1 | 28.657 | -0.004 | 23 | -39.4 | +0.69 |
-| ss_cold | 4.15 | +10 | -5 | 24.79 | 29 | 0 | 29.595 | +0.014 | 23 | -39.4 | +0.69 |
-| ss_cold | 4.15 | +10 | 0 | 29.79 | 29 | 0 | 29.581 | +0.000 | 23 | -39.4 | +0.69 |
-| ss_cold | 4.15 | +10 | +5 | 34.79 | 29 | 0 | 29.588 | +0.007 | 23 | -39.4 | +0.69 |
-| ss_cold | 4.15 | -10 | -5 | 24.79 | 27 | 0 | 27.737 | -0.013 | 23 | +51.8 | +0.83 |
-| ss_cold | 4.15 | -10 | 0 | 29.79 | 27 | 0 | 27.750 | +0.000 | 23 | +51.8 | +0.83 |
-| ss_cold | 4.15 | -10 | +5 | 34.79 | 27 | 0 | 27.736 | -0.014 | 23 | +51.8 | +0.83 |
+| tt | 3.00 | 0 | -5 | 19.33 | 11 | 0 | 11.957 | +0.031 | 23 | +16.0 | -0.28 |
+| tt | 3.00 | 0 | 0 | 24.33 | 11 | 0 | 11.926 | +0.000 | 23 | +16.0 | -0.28 |
+| tt | 3.00 | 0 | +5 | 29.33 | 11 | 0 | 11.895 | -0.031 | 23 | +16.0 | -0.28 |
+| tt | 4.15 | 0 | -5 | 19.34 | 40 | 0 | 40.581 | +0.039 | 23 | -0.2 | -0.54 |
+| tt | 4.15 | 0 | 0 | 24.34 | 40 | 0 | 40.542 | +0.000 | 23 | -0.2 | -0.54 |
+| tt | 4.15 | 0 | +5 | 29.34 | 40 | 0 | 40.502 | -0.040 | 23 | -0.2 | -0.54 |
+| tt | 6.00 | 0 | -5 | 19.35 | 86 | 0 | 86.649 | +0.063 | 23 | -0.3 | -1.24 |
+| tt | 6.00 | 0 | 0 | 24.35 | 86 | 0 | 86.586 | +0.000 | 23 | -0.3 | -1.24 |
+| tt | 6.00 | 0 | +5 | 29.35 | 86 | 0 | 86.523 | -0.063 | 23 | -0.3 | -1.24 |
+| tt | 4.15 | 0 | -10 | 14.34 | 40 | 0 | 40.623 | +0.081 | 23 | -0.2 | -0.54 |
+| tt | 4.15 | 0 | +10 | 34.34 | 40 | 0 | 40.461 | -0.081 | 23 | -0.2 | -0.54 |
+| tt | 4.15 | +10 | -5 | 19.34 | 41 | 0 | 41.700 | +0.052 | 23 | -40.4 | -0.51 |
+| tt | 4.15 | +10 | 0 | 24.34 | 41 | 0 | 41.648 | +0.000 | 23 | -40.4 | -0.51 |
+| tt | 4.15 | +10 | +5 | 29.34 | 41 | 0 | 41.624 | -0.024 | 23 | -40.4 | -0.51 |
+| tt | 4.15 | -10 | -5 | 19.34 | 39 | 0 | 39.454 | +0.028 | 23 | +39.3 | -0.59 |
+| tt | 4.15 | -10 | 0 | 24.34 | 39 | 0 | 39.426 | +0.000 | 23 | +39.3 | -0.59 |
+| tt | 4.15 | -10 | +5 | 29.34 | 39 | 0 | 39.370 | -0.056 | 23 | +39.3 | -0.59 |
+| ss_cold | 3.00 | 0 | -5 | 24.78 | 1 | 0 | 1.579 | +0.004 | 23 | +7.1 | +0.41 |
+| ss_cold | 3.00 | 0 | 0 | 29.78 | 1 | 0 | 1.575 | +0.000 | 23 | +7.1 | +0.41 |
+| ss_cold | 3.00 | 0 | +5 | 34.78 | 1 | 0 | 1.568 | -0.007 | 23 | +7.1 | +0.41 |
+| ss_cold | 4.15 | 0 | -5 | 24.79 | 26 | 0 | 26.327 | +0.029 | 23 | -7.1 | -0.46 |
+| ss_cold | 4.15 | 0 | 0 | 29.79 | 26 | 0 | 26.298 | +0.000 | 23 | -7.1 | -0.46 |
+| ss_cold | 4.15 | 0 | +5 | 34.79 | 26 | 0 | 26.265 | -0.033 | 23 | -7.1 | -0.46 |
+| ss_cold | 6.00 | 0 | -5 | 24.80 | 65 | 0 | 66.135 | +0.079 | 23 | +26.3 | -2.32 |
+| ss_cold | 6.00 | 0 | 0 | 29.80 | 65 | 0 | 66.056 | +0.000 | 23 | +26.3 | -2.32 |
+| ss_cold | 6.00 | 0 | +5 | 34.80 | 66 | +1 | 65.974 | -0.082 | 23 | -20.3 | -2.28 |
+| ss_cold | 4.15 | 0 | -10 | 19.79 | 26 | 0 | 26.355 | +0.057 | 23 | -7.1 | -0.46 |
+| ss_cold | 4.15 | 0 | +10 | 39.79 | 26 | 0 | 26.229 | -0.069 | 23 | -7.1 | -0.46 |
+| ss_cold | 4.15 | +10 | -5 | 24.79 | 27 | 0 | 27.242 | +0.041 | 23 | -53.6 | -0.50 |
+| ss_cold | 4.15 | +10 | 0 | 29.79 | 27 | 0 | 27.201 | +0.000 | 23 | -53.6 | -0.50 |
+| ss_cold | 4.15 | +10 | +5 | 34.79 | 27 | 0 | 27.180 | -0.021 | 23 | -53.6 | -0.50 |
+| ss_cold | 4.15 | -10 | -5 | 24.79 | 25 | 0 | 25.412 | +0.018 | 23 | +39.5 | -0.48 |
+| ss_cold | 4.15 | -10 | 0 | 29.79 | 25 | 0 | 25.394 | +0.000 | 23 | +39.5 | -0.48 |
+| ss_cold | 4.15 | -10 | +5 | 34.79 | 25 | 0 | 25.350 | -0.044 | 23 | +39.5 | -0.48 |
 
-- With the computed delay, the largest residual is 14.7 fF with no offset and 51.8 fF with the 10 mV bound at vref.
-- With the clock 5 ns early or late, no code changes, the balance moves by at most 0.038 step, and the largest residual is 14.7 fF with no offset and 51.8 fF with the 10 mV bound at vref.
-- With the clock 10 ns early or late, the code changes by at most 1, the balance moves by at most 0.040 step, and the largest residual is 39.4 fF with no offset.
+- With the computed delay, the largest residual is 26.3 fF with no offset and 53.6 fF with the 10 mV bound at vref.
+- With the clock 5 ns early or late, the code changes by at most 1, the balance moves by at most 0.082 step, and the largest residual is 26.3 fF with no offset and 53.6 fF with the 10 mV bound at vref.
+- With the clock 10 ns early or late, no code changes, the balance moves by at most 0.081 step, and the largest residual is 7.1 fF with no offset.
 
 ## Sine input
 
-The sine pin feeds drive_p's input divider (two 1.0 kOhm res_high_po to vcm) and drive_n's 1.0 kOhm R1 to its virtual ground in parallel. The bench takes v(sine) over the current that the fixture's 50 ohm source delivers into the pin, at codes 0 and 127 with C0 of 4.15 pF and the resonator connected. The table gives the lower of the two codes' figures and the higher source voltage. The fixture holds no pad capacitance on the sine pin.
+The sine pin feeds drive_p's input divider (two 1.0 kOhm res_high_po to vcm) and drive_n's 778 ohm R1 to its virtual ground in parallel. The bench takes v(sine) over the current that the fixture's 50 ohm source delivers into the pin, at codes 0 and 127 with C0 of 4.15 pF and the resonator connected. The table gives the lower of the two codes' figures and the higher source voltage. The fixture holds no pad capacitance on the sine pin.
 
 | Corner | Re Z at 5 MHz (ohm) | Magnitude at 5 MHz (ohm) | Re Z at 9.88 MHz (ohm) | Magnitude at 9.88 MHz (ohm) | Source for 0.5 V at the pin (mV peak) | Pin from 0.5 V at the source (mV peak) |
 |---|---|---|---|---|---|---|
-| tt | 670.2 | 670.2 | 670.0 | 670.1 | 537.3 | 465.3 |
-| ss | 762.2 | 762.2 | 762.1 | 762.2 | 532.8 | 469.2 |
-| ss_cold | 728.8 | 728.8 | 728.7 | 728.9 | 534.3 | 467.9 |
-| ff | 584.2 | 584.2 | 584.0 | 584.0 | 542.8 | 460.6 |
+| tt | 563.6 | 563.6 | 563.4 | 563.5 | 544.4 | 459.3 |
+| ss | 641.0 | 641.0 | 640.9 | 641.0 | 539.0 | 463.8 |
+| ss_cold | 612.9 | 612.9 | 612.8 | 613.0 | 540.8 | 462.3 |
+| ff | 491.3 | 491.3 | 491.1 | 491.1 | 550.9 | 453.8 |
 
-Codes 0 and 127 differ by at most 0.51 ohm. For 0.5 V peak at the pin, the host must supply 543 mV peak (open circuit) behind 50 ohm, the most over the corners (ff), and about 0.86 mA peak flows into the pin. The project's benches put 0.5 V peak at the source, so their pin sees 461 to 469 mV peak.
+Codes 0 and 127 differ by at most 0.48 ohm. For 0.5 V peak at the pin, the host must supply 551 mV peak (open circuit) behind 50 ohm, the most over the corners (ff), and about 1.02 mA peak flows into the pin. The project's benches put 0.5 V peak at the source, so their pin sees 454 to 464 mV peak.
 
