@@ -27,7 +27,7 @@ switch -- $plan {
     centring {
         set config signoff/readout.toml
         for {set step 0} {$step < 8} {incr step} {
-            lappend runs [list cal tt c0=[format %.4g [expr {4.15e-12 + $step * 4.6e-15}]]]
+            lappend runs [list cal tt c0=[format %.4g [expr {4.15e-12 + $step * 5.0e-15}]]]
         }
     }
     margins {
@@ -271,7 +271,7 @@ The project's benches put 0.5 V peak at the source, so their pin sees\
 set titles {crossings {Range crossings} centring {Centring of the quantisation error}}
 set intros {
     crossings {The corners are ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot_low (ff, 1.62 V, 85 C, res and cap low), ss_passive_low (ss, 1.62 V, 0 C, res and cap low) and ff_passive_high (ff, 1.98 V, 85 C, res and cap high).}
-    centring {C0 steps by 4.6 fF, an eighth of one array step seen through drive_n at tt, so the residuals span one step of the search.}
+    centring {C0 steps by 5.0 fF, an eighth of one array step seen through drive_n at tt (40.1 fF), so the residuals span one step of the search.}
 }
 set when [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set commit [string trim [exec git rev-parse --short HEAD]]

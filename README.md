@@ -188,7 +188,7 @@ in the centring cell (10.3 fF at tt, 0.265 to 0.285 of a step over the
 corners), which moves that interval toward zero. At zero offset the
 calibrations of the CI run left -12.5 to +26.3 fF over the four corners and
 three C0 (cal bench). Across one step at tt near 4.15 pF the residual runs
-from -17.4 to +17.6 fF with a mean of +0.8 fF (`make centring`,
+from -15.5 to +19.7 fF with a mean of +2.2 fF (`make centring`,
 doc/centring.md).
 
 The cal bench also repeats the search on the linear circuit: the readout's
