@@ -193,7 +193,9 @@ extracted.
        left 4.84 uS at ss_cold and 6.0 pF. A 0.14 pF
        capacitor across drive_n's R1 then leads drv_n by about 0.5 degree,
        which offsets the switch lag in proportion to the selected array. The
-       worst case in the CI run is 1.14 uS, at the same corner and C0.
+       worst case was then 1.14 uS at the same corner and C0; with the
+       fingers as drawn and drive_n's gain of 27/25 (its lead capacitor
+       0.18 pF) it is 2.32 uS in the README's CI run.
      - Project row inphase at every corner and C0; bench array_steps prints
        ronc_msb_ns; project row drive_lag_match.
    * - CR4
@@ -370,8 +372,9 @@ clock phases measured); they are answered from the project's runs.
      - The centring cell is the kit's smallest MIM (2 x 2 um, 10.3 fF at tt
        extracted), near the half step less 11.3 fF that centres the error.
      - make centring (doc/centring.md): across one step at tt the
-       residual runs from -17.4 to +17.6 fF with a mean of +0.8 fF; failure
-       note "Centring cell sized at half a step".
+       residual ran from -17.4 to +17.6 fF with a mean of +0.8 fF, and runs
+       from -15.5 to +19.7 fF with a mean of +2.2 fF through drive_n's gain
+       of 27/25; failure note "Centring cell sized at half a step".
    * - CR6
      - A drive phase split of 1.4 degrees at 5 MHz, read from the two clock
        phases of the first cut, would leave 12.5 to 18 uS in phase at
@@ -416,10 +419,12 @@ clock phases measured); they are answered from the project's runs.
      - At cap high the array's bottom leaves little room under 3.0 pF, and
        the centring cell's tolerance is stated in femtofarads.
      - low
-     - The extracted array reaches down to 2.73 pF at ss (2.85 pF through
-       drive_n) with 63 fixed units and 6 spares. The cell is given as a
-       ratio to the mean step (0.27 to 0.29 over the corners).
-     - Rows residual and cal_clocks at ss and ss_cold with 3.0 pF; bench
+     - The extracted array reaches down to 2.73 pF at ss (2.92 pF through
+       drive_n's gain of 27/25, R15) with 63 fixed units and 6 spares. The
+       cell is given as a ratio to the mean step (0.265 to 0.285 over the
+       corners).
+     - Rows residual and cal_clocks at ss and ss_cold with 3.0 pF, project
+       rows array_range_bottom and array_range_bottom_no_overlap; bench
        array_steps prints centre_ratio.
 
 Review of the signed-off specification
