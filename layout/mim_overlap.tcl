@@ -6,17 +6,10 @@ units microns
 # size of the array is extracted alone here, as the array is, and the wiring
 # between its own plates is written to build/layout/mim_overlap.txt.
 set sizes {4.03 2.0}                    ;# the array's unit and centring cell
+source [file join [file dirname [file normalize [info script]]] .. bench measure.tcl]
 set folder [file normalize build/layout/overlap]
 file mkdir $folder
 cd $folder
-
-proc value {text} {
-    array set scale {f 1e-15 a 1e-18}
-    if {![regexp {^([0-9.eE+-]+)([fa]?)$} $text -> number suffix] || ![string is double -strict $number]} {
-        error "not a capacitance: $text"
-    }
-    return [expr {$suffix eq "" ? $number : $number * $scale($suffix)}]
-}
 
 set lines {}
 foreach size $sizes {
@@ -49,7 +42,7 @@ foreach size $sizes {
     set own 0.0
     foreach {line a b amount} [regexp -all -inline -line {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $text] {
         if {[lsort [list $a $b]] eq [lsort [list $top $bottom]]} {
-            set own [expr {$own + [value $amount]}]
+            set own [expr {$own + [measure::spice_number $amount]}]
         }
     }
     if {$own <= 0.0} {
