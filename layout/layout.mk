@@ -22,7 +22,7 @@ lvs: layout netlist
 # counts inside each MIM's own plates, measured on lone units.
 merged: build/extracted/array_merged.spice
 
-build/layout/mim_overlap.txt: layout/mim_overlap.tcl
+build/layout/mim_overlap.txt: layout/mim_overlap.tcl bench/measure.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_overlap.tcl < /dev/null > build/layout/mim_overlap.log 2>&1
