@@ -281,7 +281,8 @@ clock arrival, to a 0.2 ns margin for setup and hold.
 The stock reports give the worst slack of both corners together, so the
 final stage also writes each corner's endpoint tables, and the flow bench
 reads its slacks from them and its violations from the router's metrics. The
-run takes about 90 s on 2 cores. The last one left no routing violation, setup
+flow bench took 98 s of wall time in the CI run, beside the other benches on
+8 cores. It left no routing violation, setup
 slacks of 19.37 ns (slow) and 19.73 ns (fast), which are those of the reset
 bound, and hold slacks of 0.835 ns (slow) and 0.197 ns (fast). The flow's own
 KLayout DRC (`make drc` of OpenROAD-flow-scripts, outside the bench) found no
@@ -388,18 +389,31 @@ others name their bench, run with `signoff sim` at the corner given.
   for 4.15 pF at that corner (40 and 26).
 - Power. The readout takes 12.7 mW at tt (CI run) against the 18 mW limit.
   The TIA draws 2.89 mA at tt (tia bench, CI run).
-- CPU time. One calibration transient (8.3 us of the whole readout on
-  transistors with the merged array and the logic under d_cosim) took 50 to
-  72 s of one core in the CI run, with every core busy. A CI run holds 50 of
-  them: 18 in the cal bench (12 corners and C0, 6 mismatch samples), 28 in
-  the residual bench (two offset signs at 14 points) and 4 in sense. The
-  model bench adds one a corner and its planted fault reruns it at each
-  corner, 8 more, each with about 40 CPU-seconds of block decks, detector
-  runs and the model sweep. The
-  whole of .ci/run took 18 min 1 s on 8 cores in a clean clone with an empty
-  HOME, against the 30-minute aim. The previous run, without the model, the
-  flow and their fault, took 14 min 24 s and 78 CPU-minutes. The CPU time of
-  the last run was not summed.
+- CPU time. One calibration transient (7.5 us of the whole readout on
+  transistors with the merged array and the logic under d_cosim) took 25 to
+  39 s of one core in the CI run, with every core busy. It runs at reltol
+  1e-3 and a 2 ns step limit and stops two clocks after the 28th, which gave
+  the same codes as the benches' 1e-4 and 1 ns in 40% of the time (cal at tt,
+  ss_cold and ff). A CI run holds 60 calibrations: 18 in the cal bench, 28
+  in the residual bench, 4 in sense, 4 in the model bench and 4 more in its
+  planted fault, and 2 in make test. The whole of .ci/run took 68.9
+  CPU-minutes (user plus system over all its processes) and 13 min 53 s on
+  8 cores in a clean clone with an empty HOME, against the 30-minute aim and
+  the 120 CPU-minutes that a 2-core machine allows in an hour. The ngspice
+  runs of each bench, timed one by one in the same run:
+
+| Bench | ngspice runs | CPU-minutes |
+|---|---|---|
+| residual (28 calibrations with their AC points) | 84 | 15.7 |
+| offset, for the offset and offset_corners rows (90 mismatch samples) | 90 | 13.3 |
+| cal, for cal_tt and cal_mismatch (12 calibrations, 6 mismatch samples) | 90 | 10.8 |
+| drive_match (4 corners and ff, 1.62 V, 85 C) | 5 | 6.8 |
+| model, and its planted fault rerun at every corner | 104 | 10.9 |
+| sense | 28 | 4.3 |
+| make test's calibrations | 10 | 1.3 |
+| every other bench, fault and test | 71 | 1.8 |
+| all ngspice runs | 482 | 64.9 |
+| Magic, Netgen, the OpenROAD flow, Icarus, xschem, OpenVAF and Tcl | | 4.0 |
 
 ## Range crossings
 
