@@ -52,5 +52,7 @@ let gain = (det_high_average - $low)/(amplitude_high - amplitude_low)
 let offset_mv = ($low - $supply_level/2 - gain*amplitude_low)*1e3
 echo "gain = $&gain"
 echo "offset_mv = $&offset_mv"
+echo "amplitude_low = $&amplitude_low"
+echo "amplitude_high = $&amplitude_high"
 .endc
 .end

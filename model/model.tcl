@@ -29,16 +29,6 @@ proc model::spice_lines {path} {
     return $lines
 }
 
-# name=value fields of a line as a dict, names in lower case.
-proc model::assignments {line} {
-    regsub -all {\s*=\s*} $line = line
-    set fields {}
-    foreach {- name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)=(\S*)} $line] {
-        dict set fields [string tolower $name] $value
-    }
-    return $fields
-}
-
 # Ch and Rb as drawn: their lines in the peak detector's subcircuit, moved
 # onto their own nodes (hold, and bleed to ground) for a deck that measures
 # them in the kit's models at the bench's corner.
@@ -99,28 +89,6 @@ proc model::measure_parts {parts} {
         error "the peak detector's Ch of $hold F and Rb of $bleed ohm are not both positive"
     }
     return [dict create hold $hold bleed $bleed]
-}
-
-# The two input amplitudes of the peakdet_gain bench, from its .param lines.
-proc model::gain_amplitudes {path} {
-    set fields {}
-    foreach line [spice_lines $path] {
-        if {[regexp -nocase {^\s*\.param\s} $line]} {
-            set fields [dict merge $fields [assignments $line]]
-        }
-    }
-    set amplitudes {}
-    foreach name {amplitude_low amplitude_high} {
-        if {![dict exists $fields $name]} {
-            error "$path sets no $name"
-        }
-        set text [dict get $fields $name]
-        if {[catch {measure::spice_number $text} value] || $value <= 0.0} {
-            error "$path sets $name = '$text', not a positive number"
-        }
-        lappend amplitudes $value
-    }
-    return $amplitudes
 }
 
 # FITS
@@ -391,13 +359,12 @@ proc model::tia_parameters {c0 code external} {
 }
 
 # The block bench's slope and offset, then the model's own line at the same
-# amplitudes, to which they are matched. Ch and Rb come from the netlist that
-# the block bench simulates.
+# amplitudes, which the block bench prints, to which they are matched. Ch and
+# Rb come from the netlist that the block bench simulates.
 proc model::peakdet_parameters {} {
-    variable root
     set parts [measure_parts [detector_parts [readout::setting SIGNOFF_NETLIST]]]
-    lassign [gain_amplitudes [file join $root bench peakdet_gain.sp]] low high
-    lassign [measure::pick [readout::simulate peakdet_block [readout::block_deck peakdet_gain]] gain offset_mv] slope offset_mv
+    set found [readout::simulate peakdet_block [readout::block_deck peakdet_gain]]
+    lassign [measure::pick $found gain offset_mv amplitude_low amplitude_high] slope offset_mv low high
     set own [run_peakdet [dict merge $parts {slope 1.0 offset 0.0}] $low $high]
     set fit [dict merge $parts [fit_peakdet $slope [expr {$offset_mv * 1e-3}] {*}$own $low $high]]
     dict set fit block [list $slope [expr {$offset_mv * 1e-3}]]

@@ -246,25 +246,48 @@ test card-parts {the model card carries Ch and Rb} -body {
 } -result {1 1}
 
 # PEAKDET_GAIN AMPLITUDES
-test amplitudes-bench {the block bench's own deck gives 0.122 and 0.135 V} -body {
-    model::gain_amplitudes [file join $model::root bench peakdet_gain.sp]
-} -result {0.122 0.135}
+# peakdet_parameters with ngspice stood in for: each deck is kept under its
+# name and answered with the values given for it.
+proc stand_in_parameters {block} {
+    set saved_env [array get ::env]
+    set ::env(SIGNOFF_HEADER) /signoff/header.spice
+    set ::env(SIGNOFF_NETLIST) [detector_file {}]
+    set ::env(SIGNOFF_VDD) 1.8
+    rename readout::simulate real_simulate
+    proc readout::simulate {name text} {
+        set ::decks($name) $text
+        dict get [dict create \
+            peakdet_parts {hold 5e-12 bleed 4.3e5} \
+            peakdet_block $::block_answer \
+            model_peakdet {low_level 0.085 high_level 0.117}] $name
+    }
+    set ::block_answer $block
+    set failed [catch {model::peakdet_parameters} result]
+    rename readout::simulate {}
+    rename real_simulate readout::simulate
+    array set ::env $saved_env
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
 
-test amplitudes-known {amplitudes with suffixes and a continuation line} -body {
-    model::gain_amplitudes [makeFile "gain\n.param amplitude_low=110m\n+ amplitude_high = 0.15 det_start=0.09\n" gain.sp]
-} -result {0.11 0.15}
+test amplitudes-printed {the model's own detector runs at the amplitudes that the block bench prints} -body {
+    stand_in_parameters {gain 0.78 offset_mv -1.9 amplitude_low 0.11 amplitude_high 0.15}
+    list [string match "*sin(0.9 0.11 9.88meg)*" $::decks(model_peakdet)] \
+         [string match "*sin(0.9 0.15 9.88meg)*" $::decks(model_peakdet)]
+} -result {1 1}
 
-test amplitudes-missing {a deck without the high amplitude is refused} -body {
-    model::gain_amplitudes [makeFile "gain\n.param amplitude_low=0.122 amplitude=0.135\n" gain.sp]
-} -returnCodes error -match glob -result {*gain.sp sets no amplitude_high}
+test amplitudes-fit {the fit maps the model's line at those amplitudes onto the block bench's} -body {
+    set fit [stand_in_parameters {gain 0.78 offset_mv -1.9 amplitude_low 0.11 amplitude_high 0.15}]
+    # the model's own line: slope 0.8, shift -3 mV
+    list [near [dict get $fit slope] [expr {0.78 / 0.8}] 1e-9] \
+         [near [dict get $fit offset] [expr {(-1.9e-3 + 3e-3) / 0.8}] 1e-9]
+} -result {1 1}
 
-test amplitudes-garbled {a garbled low amplitude is refused} -body {
-    model::gain_amplitudes [makeFile "gain\n.param amplitude_low=0.1.22 amplitude_high=0.135\n" gain.sp]
-} -returnCodes error -match glob -result {*gain.sp sets amplitude_low = '0.1.22', not a positive number}
-
-test amplitudes-comment {amplitudes in a comment are not read} -body {
-    model::gain_amplitudes [makeFile "gain\n* .param amplitude_low=0.122 amplitude_high=0.135\n" gain.sp]
-} -returnCodes error -match glob -result {*sets no amplitude_low}
+test amplitudes-missing {a block bench that prints no high amplitude is refused} -body {
+    stand_in_parameters {gain 0.78 offset_mv -1.9 amplitude_low 0.11}
+} -returnCodes error -match glob -result {*printed no value for amplitude_high*}
 
 # SWEEP RESONANCE
 # A Lorentzian amplitude through det = mid + max(0, offset + slope x amplitude),
