@@ -399,9 +399,12 @@ others name their bench, run with `signoff sim` at the corner given.
   planted fault, and 2 in make test. The whole of .ci/run took 68.9
   CPU-minutes (user plus system over all its processes) and 13 min 53 s on
   8 cores in a clean clone with an empty HOME, against the 30-minute aim and
-  the 120 CPU-minutes that a 2-core machine allows in an hour. A second
-  clean-clone run of the same design, on a busier machine, took 91.5
-  CPU-minutes and 17 min 54 s with the same figures. The ngspice runs of
+  the 120 CPU-minutes that a 2-core machine allows in an hour. Two later
+  clean-clone runs of the same design took 91.5 and 103.2 CPU-minutes
+  (17 min 54 s and 19 min 25 s) with the same figures. The CPU time grows
+  with the machine's load: one calibration deck took 32 CPU-seconds alone
+  and 46 with every core busy (the same deck run by hand, outside the
+  benches). The ngspice runs of
   each bench, timed one by one in the first run:
 
 | Bench | ngspice runs | CPU-minutes |
