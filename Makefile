@@ -10,7 +10,7 @@ CORNER ?= tt
 MODULES := drive array tia peakdet
 OSDI := $(patsubst %,build/model/%.osdi,$(MODULES))
 
-.PHONY: all netlist rtl osdi check-corner cal model sweep crossings centring margins plots datasheet test clean
+.PHONY: all netlist rtl osdi check-corner cal model sweep crossings centring margins noise power plots datasheet test clean
 
 all: netlist rtl osdi
 
@@ -69,9 +69,10 @@ sweep: check-corner all
 
 # SWEEPS OUTSIDE CI
 # crossings runs the short benches and the calibration at the range crossings,
-# centring the calibration across one array step, and margins the calibration
-# with the clock moved and the sine pin's impedance; each writes its doc/ table.
-crossings centring margins: all
+# centring the calibration across one array step, margins the calibration
+# with the clock moved and the sine pin's impedance, noise the input noise by
+# block and power the supply power by block; each writes its doc/ table.
+crossings centring margins noise power: all
 	tclsh bench/sweeps.tcl $@
 
 # PLOTS

@@ -430,6 +430,26 @@ proc readout::residual {name c0 code} {
     return [measure::residual [list $ar $ai] [list $br $bi] $f $reference]
 }
 
+# Each block instance of the readout that sits on vdd gets its own branch of
+# vdd through a 0 V source, so its current can be read; returns the text and
+# the instances.
+proc readout::supply_branches {text} {
+    set lines {}
+    set blocks {}
+    foreach line [split $text \n] {
+        if {[regexp {^(x\w+)\s+vdd\s+(.*)$} $line -> instance rest]} {
+            lappend blocks $instance
+            lappend lines "vsupply_$instance vdd vdd_$instance 0" "$instance vdd_$instance $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    if {[llength $blocks] == 0} {
+        error "the readout has no block on vdd"
+    }
+    return [list [join $lines \n] $blocks]
+}
+
 # REPORT
 # Runs a bench body; any error ends the bench with its message alone, so
 # that signoff and make show the cause rather than a Tcl trace.

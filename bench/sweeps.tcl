@@ -8,7 +8,9 @@ file mkdir $out
 # RUN LISTS
 # crossings: each block's shortest bench and the calibration at the range
 # crossings. centring: calibrations at tt across one array step near 4.15 pF,
-# which show where the centring cell puts the quantisation error. margins:
+# which show where the centring cell puts the quantisation error. noise: the
+# input noise by block and device group at the noise rows' corners. power:
+# the supply power by block at every corner and at ff, 1.62 V, 85 C. margins:
 # calibrations with the comparator clock 5 ns early and late (10 ns at
 # 4.15 pF), and the sine pin's impedance at the four corners.
 set runs {}
@@ -52,8 +54,21 @@ switch -- $plan {
             }
         }
     }
+    noise {
+        set config signoff/readout.toml
+        foreach corner {tt ss} {
+            lappend runs [list noise_breakdown $corner {}]
+        }
+    }
+    power {
+        set config signoff/readout.toml
+        foreach corner {tt ss ss_cold ff} {
+            lappend runs [list power_blocks $corner {}]
+        }
+        lappend runs [list power_blocks ff {vdd=1.62 temp=85}]
+    }
     default {
-        error "unknown plan '$plan': crossings, centring or margins"
+        error "unknown plan '$plan': crossings, centring, margins, noise or power"
     }
 }
 
@@ -267,6 +282,132 @@ The project's benches put 0.5 V peak at the source, so their pin sees\
     return $failures
 }
 
+# NOISE AND POWER TABLES
+# Each run's figures as the bench wrote them to its command log, which holds
+# every figure where signoff's own line is cut short.
+proc bench_figures {run} {
+    global out
+    lassign $run bench corner at
+    set folder $out/[join [list $bench $corner {*}[string map {= _} $at]] _]
+    set logs [glob -nocomplain $folder/spec/$bench/*/command.log]
+    if {[llength $logs] != 1} {
+        return {}
+    }
+    set handle [open [lindex $logs 0]]
+    set found [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set found $name $value
+        }
+    }
+    close $handle
+    return $found
+}
+
+proc corner_label {run} {
+    lassign $run bench corner at
+    if {$at eq ""} {
+        return $corner
+    }
+    set parts {}
+    foreach setting $at {
+        regexp {^(\w+)=(.*)$} $setting -> name value
+        lappend parts [expr {$name eq "vdd" ? "$value V" : $name eq "temp" ? "$value C" : $setting}]
+    }
+    return "$corner, [join $parts {, }]"
+}
+
+# Rows are the figures named in order; each column is one run.
+proc figures_table {handle results rows unit digits} {
+    set columns {}
+    set failures {}
+    foreach result $results {
+        lassign $result bench corner at failed text
+        set found [expr {$failed ? {} : [bench_figures [list $bench $corner $at]]}]
+        if {[dict size $found] == 0} {
+            lappend failures [string trim "$bench $corner [join $at { }]"]
+            continue
+        }
+        lappend columns [list [corner_label [list $bench $corner $at]] $found]
+    }
+    puts $handle "| | [join [lmap column $columns {lindex $column 0}] { | }] |"
+    puts $handle "|---|[string repeat ---| [llength $columns]]"
+    foreach {name label} $rows {
+        set cells {}
+        foreach column $columns {
+            set found [lindex $column 1]
+            if {[dict exists $found $name]} {
+                lappend cells [string map {-0.00 0.00} [format %.${digits}f [dict get $found $name]]]
+            } else {
+                lappend cells none
+            }
+        }
+        puts $handle "| $label ($unit) | [join $cells { | }] |"
+    }
+    puts $handle ""
+    return $failures
+}
+
+# Blocks in signal order, each followed by its groups, then the total; the
+# flicker of each group is a column of its own.
+proc noise_table {handle results} {
+    set columns {}
+    set failures {}
+    foreach result $results {
+        lassign $result bench corner at failed text
+        set found [expr {$failed ? {} : [bench_figures [list $bench $corner $at]]}]
+        if {[dict size $found] == 0} {
+            lappend failures [string trim "$bench $corner [join $at { }]"]
+            continue
+        }
+        lappend columns [list [corner_label [list $bench $corner $at]] $found]
+    }
+    set labels [lmap column $columns {lindex $column 0}]
+    puts $handle "| Block or group | [join [lmap label $labels {set label "$label (pA/rtHz)"}] { | }] | [join [lmap label $labels {set label "flicker at $label"}] { | }] |"
+    puts $handle "|---|[string repeat ---| [expr {2 * [llength $columns]}]]"
+    set rows {}
+    foreach block {drive_p drive_n array tia bias peakdet comparator bench} {
+        lappend rows $block
+        foreach group {network pair mirror feedback other} {
+            lappend rows ${block}_$group
+        }
+    }
+    lappend rows in
+    foreach row $rows {
+        set cells {}
+        set flickers {}
+        set present 0
+        foreach column $columns {
+            set found [lindex $column 1]
+            if {[dict exists $found ${row}_pa]} {
+                set present 1
+                lappend cells [format %.2f [dict get $found ${row}_pa]]
+            } else {
+                lappend cells none
+            }
+            if {[dict exists $found ${row}_flicker_pa]} {
+                lappend flickers [format %.2f [dict get $found ${row}_flicker_pa]]
+            } else {
+                lappend flickers ""
+            }
+        }
+        if {!$present} {
+            continue
+        }
+        if {$row eq "in"} {
+            set label "**total**"
+        } elseif {[string first _ [string map {drive_ drive-} $row]] < 0} {
+            set label "**$row**"
+        } else {
+            regexp {^(drive_.|\w+?)_(\w+)$} $row -> block group
+            set label "$block $group"
+        }
+        puts $handle "| $label | [join $cells { | }] | [join $flickers { | }] |"
+    }
+    puts $handle ""
+    return $failures
+}
+
 # TABLE
 set titles {crossings {Range crossings} centring {Centring of the quantisation error}}
 set intros {
@@ -276,6 +417,45 @@ set intros {
 set when [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set commit [string trim [exec git rev-parse --short HEAD]]
 set handle [open doc/$plan.md w]
+
+# The noise and power plans write their own tables and fail when a run did.
+if {$plan in {noise power}} {
+    set runs_text "`signoff sim signoff/readout.toml` with the $plan[expr {$plan eq {noise} ? {_breakdown} : {_blocks}}] bench"
+    if {$plan eq "noise"} {
+        puts $handle "# Input noise by block\n"
+        puts $handle "Written by `make noise` (bench/sweeps.tcl) on $when at commit $commit, from $runs_text,\
+which runs the noise bench's circuit (the whole readout on transistors with C0 of 4.15 pF, the pads,\
+the code of the linear balance at 5 MHz, and the array's merged extraction) and writes ngspice's\
+contribution of every device at 9.88 MHz. Each figure is referred to the TIA input and is the root of\
+the summed powers of its devices. In each driver and in the TIA, pair is M1 and M2 of the op-amp,\
+mirror M3 and M4, network the driver's own resistors and capacitors and feedback the TIA's Rf; other\
+is the rest of the block. Flicker is the 1/f part of the same devices. Bench is the host's vcm source\
+resistance, which the noise row counts too.\n"
+        set failures [noise_table $handle $results]
+    } else {
+        puts $handle "# Supply power by block\n"
+        puts $handle "Written by `make power` (bench/sweeps.tcl) on $when at commit $commit, from $runs_text,\
+which runs the power bench's transient (the whole readout on transistors at 9.88 MHz, C0 of 4.15 pF,\
+the code of the linear balance at 5 MHz, the array's merged extraction) with each block on its own\
+branch of vdd. vcm is the share drawn from the host's vcm pin at vdd/2, and the total is the power\
+row's figure.\n"
+        set rows {bias_mw bias drive_p_mw drive_p drive_n_mw drive_n array_mw array tia_mw tia peakdet_mw peakdet comparator_mw comparator vcm_mw {vcm pin} power_mw Total}
+        set failures [figures_table $handle $results $rows mW 2]
+    }
+    if {[llength $failures] > 0} {
+        puts $handle "These runs failed or printed no figures, and are missing above:\n"
+        foreach failure $failures {
+            puts $handle "- $failure"
+        }
+    }
+    close $handle
+    puts "wrote doc/$plan.md"
+    if {[llength $failures] > 0} {
+        puts stderr "[llength $failures] runs failed: [join $failures {; }]"
+        exit 1
+    }
+    exit 0
+}
 
 # The margins plan writes its own tables and fails when a run did.
 if {$plan eq "margins"} {
