@@ -3,8 +3,8 @@
 * taken from the comparator's filtered input at codes 0 and 127: the balance is
 * where that input, projected on the array's own change, crosses zero. The
 * including deck holds the bits (vb0 to vb6) and done (vdone) at 0, gives
-* vsine an AC value and sets no other AC source. The bits are then set to the
-* code and done is raised, as after a calibration.
+* vsine and vsine_n opposite AC values and sets no other AC source. The bits
+* are then set to the code and done is raised, as after a calibration.
 .csparam supply = {vdd}
 .control
 ac lin 1 5meg 5meg

@@ -25,9 +25,12 @@ xbias vdd 0 ibias_p ibias_n ibias_t ibias_pd bias
 vsine sine_base 0 dc {vdd/2} ac 1
 bsine sine_src sine_base v = {amplitude}*sin(2*pi*5e6*time)*(time < {ramp} ? 0.5 - 0.5*cos(pi*time/{ramp}) : 1)
 rsine sine_src sine 50
+vsine_n sine_n_base 0 dc {vdd/2} ac 1 180
+bsine_n sine_n_src sine_n_base v = -{amplitude}*sin(2*pi*5e6*time)*(time < {ramp} ? 0.5 - 0.5*cos(pi*time/{ramp}) : 1)
+rsine_n sine_n_src sine_n 50
 
 * IN-PHASE DRIVER AND RESONATOR
-xdp vdd 0 ibias_p vcm sine drv drv drive_p
+xdp vdd 0 ibias_p vcm sine_n drv drv drive_p
 rm drv m1 39k
 lm m1 m2 30.9m
 cm m2 sense 8.4f

@@ -59,8 +59,6 @@ readout::main {
         readout::report ${part}_pole_mhz [expr {[dict get $parameters $part pole] * 1e-6}]
         readout::report ${part}_lag5_error_deg [dict get $parameters $part lag_error]
     }
-    readout::report return_input_ms [expr {[dict get $parameters drive_p gin] * 1e3}]
-    readout::report return_output_ms [expr {[dict get $parameters drive_p gout] * 1e3}]
     readout::report array_fixed_pf [expr {[dict get $parameters array fixed] * 1e12}]
     readout::report array_unit_ff [expr {[dict get $parameters array unit] * 1e15}]
     readout::report array_conductance_us [expr {[dict get $parameters array conductance] * 1e6}]

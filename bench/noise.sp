@@ -5,7 +5,7 @@ input current noise at 9.88 MHz
 .include ../spice/readout.spice
 .option sparse
 
-xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 done det readout
+xdut vdd 0 vcm vref sine sine_n drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 done det readout
 
 * SUPPLIES AND REFERENCES
 * vcm comes from the host through 200 ohm with its decoupling, which stays
@@ -17,10 +17,12 @@ ccm vcm 0 10n
 rref vcm vref 1k
 vclock clk 0 0
 
-* SINE INPUT AT ITS QUIESCENT LEVEL
-* Its AC source serves the balance runs alone.
+* SINE INPUTS AT THEIR QUIESCENT LEVEL
+* Their AC sources serve the balance runs alone.
 vsine sine_source 0 dc {vdd/2} ac 1
 rsine sine_source sine 50 noisy=0
+vsine_n sine_n_source 0 dc {vdd/2} ac 1 180
+rsine_n sine_n_source sine_n 50 noisy=0
 
 * BENCH RESONATOR
 * Its elements are noiseless, since the row is the readout's own noise.
@@ -54,6 +56,7 @@ iin 0 sense dc 0 ac 0
 
 .control
 alter vsine acmag = 0
+alter vsine_n acmag = 0
 alter iin acmag = 1
 noise v(xdut.tia_out) iin lin 1 9.88meg 9.88meg
 let in_pa = inoise_spectrum * 1e12

@@ -4,7 +4,7 @@ supply power while measuring at 9.88 MHz
 .include ../spice/drive_n.spice
 .include ../spice/readout.spice
 
-xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 done det readout
+xdut vdd 0 vcm vref sine sine_n drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 done det readout
 
 * SUPPLIES AND REFERENCES
 * vcm comes from the host through 200 ohm with its decoupling, and vref is
@@ -18,6 +18,8 @@ rref vcm vref 1k
 * SINE AND CLOCK
 vsine sine_source 0 dc {vdd/2} ac 1 sin({vdd/2} 0.5 9.88meg)
 rsine sine_source sine 50
+vsine_n sine_n_source 0 dc {vdd/2} ac 1 180 sin({vdd/2} -0.5 9.88meg)
+rsine_n sine_n_source sine_n 50
 vclock_source clock_source 0 pulse({vdd} 0 20n 0.2n 0.2n 99.8n 200n)
 xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 

@@ -46,11 +46,13 @@ proc readout::head {title} {
     return [join $lines \n]
 }
 
-# Supplies, references, the sine and the resonator around the readout. vcm
-# comes from the host through 200 ohm with its own decoupling, and vref is
-# tied to it as in use, plus the offset under test. With -rm 0 the motional
-# branch is left out. The branch is ordered Rm, Cm, Lm so that .ic on the
-# node between Rm and Cm sets the Cm voltage alone.
+# Supplies, references, the sine's two phases and the resonator around the
+# readout. vcm comes from the host through 200 ohm with its own decoupling,
+# and vref is tied to it as in use, plus the offset under test. sine_n is the
+# exact inverse of sine unless -ratio (its amplitude over sine's) or -skew
+# (degrees from antiphase) say otherwise. With -rm 0 the motional branch is
+# left out. The branch is ordered Rm, Cm, Lm so that .ic on the node between
+# Rm and Cm sets the Cm voltage alone.
 proc readout::fixture {c0 frequency args} {
     variable amplitude
     variable rm
@@ -59,8 +61,10 @@ proc readout::fixture {c0 frequency args} {
     variable pad
     variable vcm_resistance
     variable vcm_decoupling
-    array set option [list -offset 0 -phase 0 -rm $rm]
+    array set option [list -offset 0 -phase 0 -rm $rm -ratio 1 -skew 0]
     array set option $args
+    set inverse [expr {-$amplitude * $option(-ratio)}]
+    set inverse_phase [expr {$option(-phase) + $option(-skew)}]
     set lines [list \
         "vsupply vdd 0 {vdd}" \
         "vcm_source vcm_source 0 {vdd/2}" \
@@ -70,6 +74,8 @@ proc readout::fixture {c0 frequency args} {
         "rref vref_source vref 1k" \
         "vsine sine_source 0 dc {vdd/2} ac 1 sin({vdd/2} $amplitude $frequency 0 0 $option(-phase))" \
         "rsine sine_source sine 50 noisy=0" \
+        "vsine_n sine_n_source 0 dc {vdd/2} ac $option(-ratio) [expr {180 + $option(-skew)}] sin({vdd/2} $inverse $frequency 0 0 $inverse_phase)" \
+        "rsine_n sine_n_source sine_n 50 noisy=0" \
         "c0 drv sense $c0" \
         "cpad_drv drv 0 $pad" \
         "cpad_sense sense 0 $pad"]
@@ -79,7 +85,7 @@ proc readout::fixture {c0 frequency args} {
             "cmotional m1 m2 $cm" \
             "lmotional m2 sense $lm"
     }
-    lappend lines "xdut vdd 0 vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 done det readout"
+    lappend lines "xdut vdd 0 vcm vref sine sine_n drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 done det readout"
     return [join $lines \n]
 }
 

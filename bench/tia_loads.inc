@@ -4,7 +4,9 @@
 * including deck sets c0_value and places the bias cell (xbias).
 vsine sine_source 0 {vdd/2}
 rsine sine_source sine 50
-xdrive_p vdd 0 ib_drp vcm sine drv drv drive_p
+vsine_n sine_n_source 0 {vdd/2}
+rsine_n sine_n_source sine_n 50
+xdrive_p vdd 0 ib_drp vcm sine_n drv drv drive_p
 xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n
 c0 drv in {c0_value}
 xarr vdd 0 vcm drv_n in vdd vdd vdd vdd vdd vdd vdd vdd array

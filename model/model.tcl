@@ -107,23 +107,6 @@ proc model::fit_drive {gain_re gain_im frequency} {
     return [dict create gain [expr {$sign * $magnitude}] pole $pole]
 }
 
-# drive_p's divider and feedback return current to vcm from its input and
-# from its output. With the returned current and the output each per volt of
-# the source, returned = gin + gout * output, whose two parts give both. The
-# feedback's current lags more than the output, so gin can come out negative.
-proc model::fit_return {returned_re returned_im output_re output_im} {
-    if {$output_im == 0.0} {
-        error "drive_p's output has no lag at 9.88 MHz to part its returned current"
-    }
-    set gout [expr {$returned_im / $output_im}]
-    set gin [expr {$returned_re - $gout * $output_re}]
-    if {$gout < 0.0} {
-        error [format "drive_p returns %.4g%+.4gj mS to vcm, which its output does not give" \
-            [expr {$returned_re * 1e3}] [expr {$returned_im * 1e3}]]
-    }
-    return [dict create gin $gin gout $gout]
-}
-
 # The TIA's parameters from a current injected at its input, with Zt and
 # Zin (output and input voltage over the current) at one frequency and Zt
 # near DC. The op-amp's gain A = -Zt/Zin gives its DC gain and pole. With
@@ -223,15 +206,16 @@ proc model::array_lines {top code} {
         [readout::bits $code]] \n]
 }
 
-# Drive gains from the sine's source, the drivers loaded by C0 with the
-# motional branch and by the array, both into the TIA's virtual ground. The
-# current that drive_p's divider and feedback return into vcm is kept too,
-# since vcm ripples on the host's source and the TIA amplifies it.
+# Drive gains from the sine's source, drive_p's through sine_n, its exact
+# inverse, the drivers loaded by C0 with the motional branch and by the
+# array, both into the TIA's virtual ground.
 proc model::drive_parameters {c0 code} {
     set lines [list [block_head "drive gains"] \
         "vsine sine_source 0 dc {vdd/2} ac 1" \
         "rsine sine_source sine 50" \
-        "xdrive_p vdd 0 ib_drp vcm sine drv drv drive_p" \
+        "vsine_n sine_n_source 0 dc {vdd/2} ac 1 180" \
+        "rsine_n sine_n_source sine_n 50" \
+        "xdrive_p vdd 0 ib_drp vcm sine_n drv drv drive_p" \
         "xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n" \
         "vvirtual in 0 {vdd/2}" \
         "c0 drv in $c0" \
@@ -251,12 +235,7 @@ proc model::drive_parameters {c0 code} {
             "let n_${name}_im = imag(v(drv_n) / v(sine_source))" \
             "print p_${name}_re p_${name}_im n_${name}_re n_${name}_im"
     }
-    lappend lines \
-        "let returned = v(vcm) * (1 / $readout::vcm_resistance + j(2 * pi * 9.88e6 * $readout::vcm_decoupling)) / v(sine_source)" \
-        "let return_re = real(returned)" \
-        "let return_im = imag(returned)" \
-        "print return_re return_im" \
-        ".endc"
+    lappend lines ".endc"
     set names {}
     foreach part {p n} {
         foreach name {low high} {
@@ -264,13 +243,10 @@ proc model::drive_parameters {c0 code} {
         }
     }
     set found [readout::simulate drive_gains [join $lines \n]]
-    lassign [measure::pick $found {*}$names return_re return_im] p_low_re p_low_im p_high_re p_high_im n_low_re n_low_im n_high_re n_high_im return_re return_im
+    lassign [measure::pick $found {*}$names] p_low_re p_low_im p_high_re p_high_im n_low_re n_low_im n_high_re n_high_im
     set drive_p [fit_drive $p_high_re $p_high_im 9.88e6]
-    set drive_p [dict merge $drive_p [fit_return $return_re $return_im $p_high_re $p_high_im]]
     dict set drive_p lag_error [lag_error $drive_p $p_low_re $p_low_im 5e6]
     set drive_n [fit_drive $n_high_re $n_high_im 9.88e6]
-    dict set drive_n gin 0.0
-    dict set drive_n gout 0.0
     dict set drive_n lag_error [lag_error $drive_n $n_low_re $n_low_im 5e6]
     return [dict create drive_p $drive_p drive_n $drive_n]
 }
@@ -329,7 +305,9 @@ proc model::tia_parameters {c0 code external} {
     set lines [list [block_head "TIA transimpedance"] \
         "vsine sine_source 0 {vdd/2}" \
         "rsine sine_source sine 50" \
-        "xdrive_p vdd 0 ib_drp vcm sine drv drv drive_p" \
+        "vsine_n sine_n_source 0 {vdd/2}" \
+        "rsine_n sine_n_source sine_n 50" \
+        "xdrive_p vdd 0 ib_drp vcm sine_n drv drv drive_p" \
         "xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n" \
         "c0 drv in $c0" \
         "cpad_drv drv 0 $readout::pad" \
@@ -392,8 +370,8 @@ proc model::middle {} {
 }
 
 proc model::drive_card {name parameters} {
-    return [format ".model ${name}_model drive gain=%.9g pole=%.9g gin=%.9g gout=%.9g" \
-        [dict get $parameters gain] [dict get $parameters pole] [dict get $parameters gin] [dict get $parameters gout]]
+    return [format ".model ${name}_model drive gain=%.9g pole=%.9g" \
+        [dict get $parameters gain] [dict get $parameters pole]]
 }
 
 proc model::peakdet_card {parameters} {
@@ -425,8 +403,8 @@ proc model::run_peakdet {parameters low high} {
 
 # The whole readout as the model: the sine's source, the two drivers, the
 # resonator with C0 and the sense pad, the array at the code, the TIA and
-# the peak detector. vcm is fed as in the transistors' fixture, and ripples
-# with drive_p's returned current. The drivers and the detector take the
+# the peak detector. vcm is fed as in the transistors' fixture. The drivers
+# and the detector take the
 # clean mid-supply (mid) as their reference, since their block benches
 # measured them against it.
 proc model::readout_deck {title parameters c0 code} {
@@ -446,8 +424,8 @@ proc model::readout_deck {title parameters c0 code} {
         "rcm mid vcm $readout::vcm_resistance" \
         "ccm vcm 0 $readout::vcm_decoupling" \
         "vsine sine 0 dc [middle] sin([middle] $readout::amplitude 9.88meg)" \
-        "ndrive_p sine mid drv vcm drive_p_model" \
-        "ndrive_n sine mid drv_n vcm drive_n_model" \
+        "ndrive_p sine mid drv drive_p_model" \
+        "ndrive_n sine mid drv_n drive_n_model" \
         "rmotional drv m1 $readout::rm" \
         "cmotional m1 m2 $readout::cm" \
         "lmotional m2 sense $readout::lm" \

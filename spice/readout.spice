@@ -1,12 +1,13 @@
 * RESONATOR READOUT
-.subckt readout vdd vss vcm vref sine drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 done det
+.subckt readout vdd vss vcm vref sine sine_n drv sense clk cmp b0 b1 b2 b3 b4 b5 b6 done det
 
 * BIAS
 xbias vdd vss ib_drp ib_drn ib_tia ib_pd bias
 
 * DRIVERS
-* Both are fed from the sine in parallel, so their lags at 9.88 MHz match.
-xdrive_p vdd vss ib_drp vcm sine drv drv drive_p
+* Both invert, drive_p from sine_n and drive_n from sine, so their lags at
+* 9.88 MHz match.
+xdrive_p vdd vss ib_drp vcm sine_n drv drv drive_p
 xdrive_n vdd vss ib_drn vcm sine drv_n drv_n drive_n
 
 * CANCELLATION ARRAY

@@ -71,23 +71,6 @@ test drive-lag-check {the lag error at 5 MHz is zero for a one-pole driver and c
     list [near $exact 0.0 1e-9] [near $faster [expr {(atan(5.0 / 40) - atan(5.0 / 80)) * 180 / acos(-1)}] 1e-9]
 } -result {1 1}
 
-# RETURNED CURRENT
-test return-known {0.5 mS from the input and 0.45 mS from the output come back} -body {
-    set output {0.92 -0.053}
-    set returned_re [expr {0.5e-3 + 0.45e-3 * 0.92}]
-    set returned_im [expr {0.45e-3 * -0.053}]
-    set fit [model::fit_return $returned_re $returned_im {*}$output]
-    list [near [dict get $fit gin] 0.5e-3 1e-9] [near [dict get $fit gout] 0.45e-3 1e-9]
-} -result {1 1}
-
-test return-leading {a returned current that leads the output is refused} -body {
-    model::fit_return 0.9e-3 [expr {0.45e-3 * 0.053}] 0.92 -0.053
-} -returnCodes error -match glob -result {*does not give}
-
-test return-no-lag {an output without lag cannot part the current} -body {
-    model::fit_return 0.9e-3 0.0 0.92 0.0
-} -returnCodes error -match glob -result {*no lag*}
-
 # TIA FIT
 test tia-known {Rf, Cf, the op-amp's gain and pole and the input capacitance come back} -body {
     lassign [tia_case 18e3 1.1e-12 146 3.6e6 10.6e-12] zt zin low
