@@ -17,7 +17,7 @@ proc range_ends {name array_cell extra} {
         "rsine sine_source sine 50" \
         "vsine_n sine_n_source 0 dc {vdd/2} ac 1 180" \
         "rsine_n sine_n_source sine_n 50" \
-        "xdrive_p vdd 0 ib_drp vcm sine_n drv drv drive_p" \
+        "xdrive_p vdd 0 ib_drp vcm sine sine_n drv drv drive_p" \
         "xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n" \
         "c0 drv c0_ground $bottom_c0" \
         "vc0_ground c0_ground 0 {vdd/2}" \

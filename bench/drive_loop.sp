@@ -25,7 +25,7 @@ rsine_n sine_n_src sine_n 50
 * IN-PHASE DRIVER AND RESONATOR
 * The probe's + terminal faces fb and the current is injected into fb. This orientation
 * gives 18.2 deg on a two-pole test loop whose margin is 18 deg by hand.
-xdp vdd 0 ibias_p vcm sine_n drv fb_p drive_p
+xdp vdd 0 ibias_p vcm sine sine_n drv fb_p drive_p
 vprobe_p fb_p drv dc 0 ac {vp}
 iprobe_p 0 fb_p dc 0 ac {ip}
 rm drv m1 39k

@@ -30,7 +30,7 @@ bsine_n sine_n_src sine_n_base v = -{amplitude}*sin(2*pi*5e6*time)*(time < {ramp
 rsine_n sine_n_src sine_n 50
 
 * IN-PHASE DRIVER AND RESONATOR
-xdp vdd 0 ibias_p vcm sine_n drv drv drive_p
+xdp vdd 0 ibias_p vcm sine sine_n drv drv drive_p
 rm drv m1 39k
 lm m1 m2 30.9m
 cm m2 sense 8.4f

@@ -16,7 +16,7 @@ xdut vdd 0 ib_pd vcm in drain drain det peakdet
 * BIAS
 * The bias cell's other outputs feed idle drivers and the TIA, as in the readout.
 xbias vdd 0 ib_drp ib_drn ib_tia ib_pd bias
-xdrive_p vdd 0 ib_drp vcm vcm drv drv drive_p
+xdrive_p vdd 0 ib_drp vcm vcm vcm drv drv drive_p
 xdrive_n vdd 0 ib_drn vcm vcm drv_n drv_n drive_n
 xtia vdd 0 ib_tia vcm sense tia_out tia_out tia
 

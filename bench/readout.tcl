@@ -24,6 +24,17 @@ proc readout::setting {name} {
     return $::env($name)
 }
 
+# A setting that a row may give, or its default; a given one must be a number.
+proc readout::optional {name default} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        return $default
+    }
+    if {![string is double -strict $::env($name)]} {
+        error "[string map {SIGNOFF_ {}} $name] = $::env($name) is not a number"
+    }
+    return $::env($name)
+}
+
 # A C0 outside the array's range is calibrated and flagged by sat; one that
 # is no capacitance at all stops the bench.
 proc readout::capacitance {name} {
@@ -235,7 +246,7 @@ proc readout::release_time {delay} {
 # CPU-s for 76 to 81 (cal at tt, ss_cold and ff with 4.15, 3.0 and 6.0 pF),
 # and the search_balance row holds every code to the linear circuit's balance.
 # A search that is not done within its clocks fails on the missing done.
-proc readout::calibration_deck {name c0 delay offset} {
+proc readout::calibration_deck {name c0 delay offset {host {}}} {
     variable root
     variable period
     variable search_clocks
@@ -248,7 +259,7 @@ proc readout::calibration_deck {name c0 delay offset} {
     set stop [expr {$start + ($search_clocks + 2) * $period}]
     set high [expr {$period / 2.0 - 0.2e-9}]
     return [join [list [head "calibration $name"] $logic \
-        [fixture $c0 [expr {1.0 / $period}] -offset $offset] \
+        [fixture $c0 [expr {1.0 / $period}] -offset $offset {*}$host] \
         "vclock_source clock_source 0 pulse($supply 0 $delay 0.2n 0.2n $high $period)" \
         "xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2" \
         "vreset rst_n 0 pwl(0 0 $start 0 [expr {$start + 0.2e-9}] $supply)" \
@@ -262,9 +273,10 @@ proc readout::calibration_deck {name c0 delay offset} {
         [join [lmap signal {b0 b1 b2 b3 b4 b5 b6 sat} {string cat ".meas tran level_$signal find v($signal) at=[expr {$stop - 2e-9}]"}] \n]] \n]
 }
 
-# One calibration transient on transistors with the logic under d_cosim.
-# Returns a dict of code, done, sat, clocks and the TIA output's extremes.
-proc readout::calibrate {name c0 delay offset} {
+# One calibration transient on transistors with the logic under d_cosim, with
+# the host's phases as the fixture options in host give them. Returns a dict
+# of code, done, sat, clocks and the TIA output's extremes.
+proc readout::calibrate {name c0 delay offset {host {}}} {
     variable root
     variable period
     set folder [setting SIGNOFF_DIR]
@@ -277,7 +289,7 @@ proc readout::calibrate {name c0 delay offset} {
     file delete [file join $folder sar_cosim.vvp]
     file link -symbolic [file join $folder sar_cosim.vvp] $compiled
 
-    set found [simulate $name [calibration_deck $name $c0 $delay $offset]]
+    set found [simulate $name [calibration_deck $name $c0 $delay $offset $host]]
     set levels [measure::pick $found level_b0 level_b1 level_b2 level_b3 level_b4 level_b5 level_b6]
     lassign [measure::pick $found t_done level_sat tia_max tia_min] done sat_level tia_max tia_min
     # the clock rises at the inverter output just after the source's falling edge
@@ -413,13 +425,14 @@ proc readout::drive_off {c0 code} {
 
 # RESIDUAL
 # Residual capacitance and in-phase conductance at 9.88 MHz with the motional
-# branch removed, by the ratio against the 1 pF reference from drv.
-proc readout::residual {name c0 code} {
+# branch removed, by the ratio against the 1 pF reference from drv, with the
+# host's phases as the fixture options in host give them.
+proc readout::residual {name c0 code {host {}}} {
     variable measure_frequency
     variable reference
     set f $measure_frequency
     set text [join [list [head "residual $name"] \
-        [fixture $c0 $f -rm 0] [bits $code] "vclock clk 0 0" \
+        [fixture $c0 $f -rm 0 {*}$host] [bits $code] "vclock clk 0 0" \
         "creference drv sense 1e-18" \
         ".control" \
         "ac lin 1 $f $f" \

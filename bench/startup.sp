@@ -20,7 +20,7 @@ ccm vcm 0 10p
 * Each output feeds its own block, idle with its loop closed as in the
 * readout, so the sinks see the blocks' own diodes and headroom.
 vmeas tia_bias ib_tia 0
-xdrive_p vdd 0 ib_drp vcm vcm drv drv drive_p
+xdrive_p vdd 0 ib_drp vcm vcm vcm drv drv drive_p
 xdrive_n vdd 0 ib_drn vcm vcm drv_n drv_n drive_n
 xtia vdd 0 tia_bias vcm vcm tia_out tia_out tia
 xpeakdet vdd 0 ib_pd vcm tia_out pd_drain pd_drain det peakdet

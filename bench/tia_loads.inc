@@ -6,7 +6,7 @@ vsine sine_source 0 {vdd/2}
 rsine sine_source sine 50
 vsine_n sine_n_source 0 {vdd/2}
 rsine_n sine_n_source sine_n 50
-xdrive_p vdd 0 ib_drp vcm sine_n drv drv drive_p
+xdrive_p vdd 0 ib_drp vcm sine sine_n drv drv drive_p
 xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n
 c0 drv in {c0_value}
 xarr vdd 0 vcm drv_n in vdd vdd vdd vdd vdd vdd vdd vdd array

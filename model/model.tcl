@@ -206,16 +206,16 @@ proc model::array_lines {top code} {
         [readout::bits $code]] \n]
 }
 
-# Drive gains from the sine's source, drive_p's through sine_n, its exact
-# inverse, the drivers loaded by C0 with the motional branch and by the
-# array, both into the TIA's virtual ground.
+# Drive gains from the sine's source, with sine_n its exact inverse, the
+# drivers loaded by C0 with the motional branch and by the array, both into
+# the TIA's virtual ground.
 proc model::drive_parameters {c0 code} {
     set lines [list [block_head "drive gains"] \
         "vsine sine_source 0 dc {vdd/2} ac 1" \
         "rsine sine_source sine 50" \
         "vsine_n sine_n_source 0 dc {vdd/2} ac 1 180" \
         "rsine_n sine_n_source sine_n 50" \
-        "xdrive_p vdd 0 ib_drp vcm sine_n drv drv drive_p" \
+        "xdrive_p vdd 0 ib_drp vcm sine sine_n drv drv drive_p" \
         "xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n" \
         "vvirtual in 0 {vdd/2}" \
         "c0 drv in $c0" \
@@ -307,7 +307,7 @@ proc model::tia_parameters {c0 code external} {
         "rsine sine_source sine 50" \
         "vsine_n sine_n_source 0 {vdd/2}" \
         "rsine_n sine_n_source sine_n 50" \
-        "xdrive_p vdd 0 ib_drp vcm sine_n drv drv drive_p" \
+        "xdrive_p vdd 0 ib_drp vcm sine sine_n drv drv drive_p" \
         "xdrive_n vdd 0 ib_drn vcm sine drv_n drv_n drive_n" \
         "c0 drv in $c0" \
         "cpad_drv drv 0 $readout::pad" \

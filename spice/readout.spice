@@ -5,9 +5,9 @@
 xbias vdd vss ib_drp ib_drn ib_tia ib_pd bias
 
 * DRIVERS
-* Both invert, drive_p from sine_n and drive_n from sine, so their lags at
-* 9.88 MHz match.
-xdrive_p vdd vss ib_drp vcm sine_n drv drv drive_p
+* Both are fed from the sine in parallel, so their lags at 9.88 MHz match.
+* drive_p's input network returns to sine_n, which keeps its input pair still.
+xdrive_p vdd vss ib_drp vcm sine sine_n drv drv drive_p
 xdrive_n vdd vss ib_drn vcm sine drv_n drv_n drive_n
 
 * CANCELLATION ARRAY
