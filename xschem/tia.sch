@@ -197,19 +197,19 @@ C {lab_pin.sym} 880 50 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {about 500 ohm, moves the Miller zero into the left half plane} 950 70 0 0 0.15 0.15 {}
 T {FEEDBACK} 1380 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=RF
-W=1.41
-L=78
+W=0.35
+L=107.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1400 -430 2 0 {name=l38 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1400 -370 2 0 {name=l39 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1380 -400 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {18 kOhm at tt} 1450 -380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -250 0 0 {name=CF model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
+T {112 kOhm, so that Cf sets the gain at 5 and 9.88 MHz. The drivers' second harmonic, made inside their loops, then reaches the sampling instant at 0.09 to 0.9 mV, against 1.8 to 2.9 mV with 18 kOhm (drive_match at the four corners)} 1450 -380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -250 0 0 {name=CF model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -280 2 0 {name=l41 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1400 -220 2 0 {name=l42 sig_type=std_logic lab=fb}
-T {1.10 pF, |Zt| above 10 kOhm at 9.88 MHz at every corner, top plate on in} 1450 -230 0 0 0.15 0.15 {}
+T {0.85 pF, |Zt| of 29 to 36 kOhm at 5 MHz, which halves the cost of an offset, and 14 to 19 kOhm at 9.88 MHz (tia at the four corners), top plate on in} 1450 -230 0 0 0.15 0.15 {}
 T {WIRE LOADS} 1380 -130 0 0 0.3 0.3 {}
 C {capa.sym} 1400 -50 0 0 {name=cwire_in m=1 value=20f}
 C {lab_pin.sym} 1400 -80 2 0 {name=l43 sig_type=std_logic lab=in}
