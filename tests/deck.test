@@ -138,6 +138,46 @@ test calibration-logic-bits {the logic drives the bits and done, so no bench sou
          [string match "* done sat sar_logic" [deck_line $text {^xlogic }]]
 } -result {0 1}
 
+# HOST'S TWO PHASES
+# sine_n is the exact inverse of sine unless the fixture is told otherwise:
+# its AC phasor sits at 180 degrees, and its transient sine has the opposite
+# amplitude and the same phase.
+test fixture-inverse {sine_n is the inverse of sine, in AC and in the transient} -body {
+    set text [readout::fixture 4.15e-12 5e6 -phase 30]
+    set sine [deck_line $text {^vsine }]
+    set inverse [deck_line $text {^vsine_n }]
+    regexp {ac (\S+) (\S+) sin} $inverse -> magnitude angle
+    set forward [split [source_fields $sine]]
+    set backward [split [source_fields $inverse]]
+    list [lindex $forward 1] [lindex $backward 1] [lindex $backward 5] $magnitude $angle \
+         [string match "* sine sine_n drv *" [deck_line $text {^xdut }]]
+} -result {0.5 -0.5 30 1 180 1}
+
+test fixture-host-mismatch {a ratio and a skew scale sine_n and turn it from antiphase} -body {
+    set text [readout::fixture 4.15e-12 5e6 -phase 30 -ratio 0.9 -skew 10]
+    set inverse [deck_line $text {^vsine_n }]
+    regexp {ac (\S+) (\S+) sin} $inverse -> magnitude angle
+    set fields [split [source_fields $inverse]]
+    list $magnitude $angle [near [lindex $fields 1] -0.45 1e-12] [lindex $fields 5]
+} -result {0.9 190 1 40}
+
+test host-settings {a row's host settings are numbers, and default when absent} -body {
+    set ::env(SIGNOFF_HOST_SKEW) 10
+    unset -nocomplain ::env(SIGNOFF_HOST_RATIO)
+    set found [list [readout::optional SIGNOFF_HOST_SKEW 0] [readout::optional SIGNOFF_HOST_RATIO 1]]
+    set ::env(SIGNOFF_HOST_RATIO) 0,9
+    lappend found [catch {readout::optional SIGNOFF_HOST_RATIO 1} message] $message
+    unset ::env(SIGNOFF_HOST_SKEW) ::env(SIGNOFF_HOST_RATIO)
+    set found
+} -result {10 1 1 {HOST_RATIO = 0,9 is not a number}}
+
+test residual-host-deck {the residual run takes the host's phases it is given} -body {
+    dict set ::answers residual_host [dict create without_re 0.1 without_im 0.0 with_re 0.2 with_im 0.0]
+    readout::residual residual_host 6e-12 89 {-ratio 1.001 -skew 0.25}
+    regexp {ac (\S+) (\S+) sin} [deck_line $::decks(residual_host) {^vsine_n }] -> magnitude angle
+    list $magnitude $angle
+} -result {1.001 180.25}
+
 # SENSE
 # A Cm voltage at -120 degrees puts the motional current at -30 degrees, so
 # the sine starts 30 degrees on and the Cm voltage at its negative peak.
