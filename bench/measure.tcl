@@ -233,6 +233,29 @@ proc measure::residual {va vb frequency reference} {
         conductance [expr {-$omega * $reference * $ratio_im}]]
 }
 
+# OFFSET COST
+
+# Residual capacitance per mV of offset at vref, in fF/mV, from the linear
+# balance: its move between the offsets +offset and -offset (mV), over its
+# move for a known rise of C0 (fF). Positive when a positive offset leaves
+# the array larger than C0 needs.
+proc measure::offset_cost {balance_plus balance_minus offset_mv balance balance_raised rise_ff} {
+    set balance_plus [number $balance_plus "balance at the positive offset"]
+    set balance_minus [number $balance_minus "balance at the negative offset"]
+    set offset_mv [number $offset_mv offset]
+    set balance [number $balance balance]
+    set balance_raised [number $balance_raised "balance with C0 raised"]
+    set rise_ff [number $rise_ff "C0 rise"]
+    if {$offset_mv <= 0.0 || $rise_ff <= 0.0} {
+        error "the offset ($offset_mv mV) and the C0 rise ($rise_ff fF) must be positive"
+    }
+    set codes_per_ff [expr {($balance_raised - $balance) / $rise_ff}]
+    if {$codes_per_ff <= 0.0} {
+        error "the balance does not rise with C0 ($balance to $balance_raised)"
+    }
+    return [expr {($balance_plus - $balance_minus) / (2.0 * $offset_mv) / $codes_per_ff}]
+}
+
 # ARRAY RANGE
 
 # C0 that the array balances: the C0 whose current, scaled from that of a

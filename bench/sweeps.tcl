@@ -37,7 +37,9 @@ switch -- $plan {
         set jobs 4
         foreach corner {tt ss ss_cold ff} {
             lappend runs [list sine_input $corner {}]
+            lappend runs [list offset_cost $corner {c0=4.15e-12}]
         }
+        lappend runs [list offset_cost ff {c0=4.15e-12 vdd=1.62 temp=85}]
         foreach corner {tt ss_cold} {
             foreach c0 {3.0e-12 4.15e-12 6.0e-12} {
                 foreach shift {-5e-9 0 5e-9} {
@@ -137,6 +139,7 @@ proc signed {value} {
 proc margins_table {handle results when commit} {
     set margins {}
     set sines {}
+    set costs {}
     set failures {}
     foreach result $results {
         lassign $result bench corner at failed text
@@ -151,6 +154,8 @@ proc margins_table {handle results when commit} {
             if {[dict get $found shift_ns] == 0} {
                 set nominal($key) $found
             }
+        } elseif {$bench eq "offset_cost"} {
+            lappend costs [list [corner_label [list $bench $corner [lrange $at 1 end]]] $found]
         } else {
             lappend sines [list $corner $found]
         }
@@ -230,48 +235,70 @@ and"
     puts $handle ""
 
     # SINE INPUT
-    puts $handle "## Sine input\n"
-    puts $handle "The sine pin feeds drive_p's input divider (two 1.0 kOhm res_high_po to vcm) and\
-drive_n's 778 ohm R1 to its virtual ground in parallel. The bench takes v(sine) over the current\
-that the fixture's 50 ohm source delivers into the pin, at codes 0 and 127 with C0 of 4.15 pF and\
-the resonator connected. The table gives the lower of the two codes' figures and the higher source\
-voltage. The fixture holds no pad capacitance on the sine pin.\n"
-    puts $handle "| Corner | Re Z at 5 MHz (ohm) | Magnitude at 5 MHz (ohm) | Re Z at 9.88 MHz (ohm) | Magnitude at 9.88 MHz (ohm) | Source for 0.5 V at the pin (mV peak) | Pin from 0.5 V at the source (mV peak) |"
-    puts $handle "|---|---|---|---|---|---|---|"
+    puts $handle "## Sine inputs\n"
+    puts $handle "The sine pin feeds drive_p's input divider and drive_n's R1 to its virtual ground in\
+parallel, and sine_n is the far end of drive_p's divider and of its R1. Each pin's voltage is taken\
+over the current that the fixture's 50 ohm source delivers into it, at codes 0 and 127 with C0 of\
+4.15 pF and the resonator connected, with sine_n the exact inverse of sine. The table gives the lower\
+of the two codes' figures and the higher source voltage. The fixture holds no pad capacitance on\
+either pin.\n"
+    puts $handle "| Corner | Pin | Re Z at 5 MHz (ohm) | Magnitude at 5 MHz (ohm) | Re Z at 9.88 MHz (ohm) | Magnitude at 9.88 MHz (ohm) | Source for 0.5 V at the pin (mV peak) | Pin from 0.5 V at the source (mV peak) |"
+    puts $handle "|---|---|---|---|---|---|---|---|"
     set spread 0.0
-    set lowest Inf
     set highest 0.0
     set pins {}
     foreach sine $sines {
         lassign $sine corner found
-        set cells {}
-        foreach label {5 9p88} {
-            foreach part {re mag} {
-                set code0 [dict get $found ${part}_${label}mhz_code0_ohm]
-                set code127 [dict get $found ${part}_${label}mhz_code127_ohm]
-                set spread [expr {max($spread, abs($code0 - $code127))}]
-                lappend cells [format %.1f [expr {min($code0, $code127)}]]
-                if {$part eq "mag"} {
-                    set lowest [expr {min($lowest, $code0, $code127)}]
+        foreach {pin prefix} {sine {} sine_n n_} {
+            set cells {}
+            set host 0.0
+            set lowest Inf
+            foreach label {5 9p88} {
+                foreach part {re mag} {
+                    set code0 [dict get $found ${prefix}${part}_${label}mhz_code0_ohm]
+                    set code127 [dict get $found ${prefix}${part}_${label}mhz_code127_ohm]
+                    set spread [expr {max($spread, abs($code0 - $code127))}]
+                    lappend cells [format %.1f [expr {min($code0, $code127)}]]
+                    if {$part eq "mag"} {
+                        set lowest [expr {min($lowest, $code0, $code127)}]
+                    }
+                }
+                foreach code {0 127} {
+                    set host [expr {max($host, [dict get $found ${prefix}host_${label}mhz_code${code}_mv])}]
                 }
             }
+            if {$host > $highest} {
+                set highest $host
+                set where "$pin at $corner"
+                set current [expr {0.5 / $lowest * 1e3}]
+            }
+            lappend pins [expr {250e3 / $host}]
+            puts $handle "| $corner | $pin | [join $cells { | }] | [format %.1f $host] | [format %.1f [expr {250e3 / $host}]] |"
         }
-        set host [dict get $found host_mv]
-        if {$host > $highest} {
-            set highest $host
-            set where $corner
-        }
-        lappend pins [expr {250e3 / $host}]
-        puts $handle "| $corner | [join $cells { | }] | [format %.1f $host] | [format %.1f [expr {250e3 / $host}]] |"
     }
     puts $handle ""
     if {[llength $sines] > 0} {
-        puts $handle "Codes 0 and 127 differ by at most [format %.2f $spread] ohm. For 0.5 V peak at the\
-pin, the host must supply [format %.0f $highest] mV peak (open circuit) behind 50 ohm, the most over\
-the corners ($where), and about [format %.2f [expr {0.5 / $lowest * 1e3}]] mA peak flows into the pin.\
-The project's benches put 0.5 V peak at the source, so their pin sees\
-[format %.0f [tcl::mathfunc::min {*}$pins]] to [format %.0f [tcl::mathfunc::max {*}$pins]] mV peak.\n"
+        puts $handle "Codes 0 and 127 differ by at most [format %.2f $spread] ohm. For 0.5 V peak at a\
+pin, the host must supply up to [format %.0f $highest] mV peak (open circuit) behind 50 ohm ($where),\
+where about [format %.2f $current] mA peak flows into the pin. The project's benches put 0.5 V peak\
+at the sources, so their pins see [format %.0f [tcl::mathfunc::min {*}$pins]] to\
+[format %.0f [tcl::mathfunc::max {*}$pins]] mV peak.\n"
     }
+
+    # OFFSET COST
+    puts $handle "## Offset cost\n"
+    puts $handle "An offset at vref moves the linear circuit's balance at 5 MHz, and with it the code that\
+the search finds. The offset_cost bench takes the balance at +10 and -10 mV at the calibration's\
+clock and divides its move by the move for 20 fF more C0, at C0 of 4.15 pF. The step is the array's\
+mean step seen through drive_n. The residual bench adds the offset row's bound, 10 mV, at both signs.\n"
+    puts $handle "| Corner | Cost (fF/mV) | The 10 mV bound (fF) | Step (fF) |"
+    puts $handle "|---|---|---|---|"
+    foreach cost $costs {
+        lassign $cost label found
+        set value [dict get $found cost_ff_per_mv]
+        puts $handle "| $label | [format %.2f $value] | [format %.1f [expr {10.0 * $value}]] | [format %.1f [dict get $found step_ff]] |"
+    }
+    puts $handle ""
 
     if {[llength $failures] > 0} {
         puts $handle "These runs failed or printed no figures, and are missing above:\n"

@@ -271,7 +271,7 @@ proc model::array_parameters {code} {
         "vdrive drv_n 0 dc {vdd/2} ac 1" \
         "vtop top 0 {vdd/2}" \
         [array_lines top 0] \
-        "xdrive_p vdd 0 ib_drp vcm vcm idle_p idle_p drive_p" \
+        "xdrive_p vdd 0 ib_drp vcm vcm vcm idle_p idle_p drive_p" \
         "xdrive_n vdd 0 ib_drn vcm vcm idle_n idle_n drive_n" \
         "xtia vdd 0 ib_tia vcm idle_in idle_out idle_out tia" \
         "xpeakdet vdd 0 ib_pd vcm vcm pd_drain pd_drain pd_det peakdet" \

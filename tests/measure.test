@@ -387,4 +387,29 @@ test source-garbled {a garbled impedance is an error} -body {
     measure::source_amplitude 0.5 {670 nan} 50.0
 } -returnCodes error -match glob -result {*not a number*}
 
+# OFFSET COST
+# A C0 rise of 20 fF moves the balance by half a code (40 fF a code); the
+# offsets of +10 and -10 mV move it by -1 and +1 code, so an offset costs
+# 4 fF/mV, with the sign of the array left too small by a positive offset.
+test cost-known {2 codes over 20 mV at 40 fF a code is 4 fF/mV} -body {
+    near [measure::offset_cost 39.0 41.0 10.0 40.0 40.5 20.0] -4.0 1e-12
+} -result 1
+
+test cost-swapped {swapping the two offsets flips the sign alone} -body {
+    near [measure::offset_cost 41.0 39.0 10.0 40.0 40.5 20.0] 4.0 1e-12
+} -result 1
+
+test cost-step {a step of twice the size halves the codes moved for the same cost} -body {
+    list [near [measure::offset_cost 39.5 40.5 10.0 40.0 40.25 20.0] -4.0 1e-12] \
+         [near [measure::offset_cost 39.0 41.0 10.0 40.0 40.25 20.0] -8.0 1e-12]
+} -result {1 1}
+
+test cost-flat {a balance that does not rise with C0 is an error} -body {
+    measure::offset_cost 39.0 41.0 10.0 40.0 40.0 20.0
+} -returnCodes error -match glob -result {*does not rise with C0*}
+
+test cost-garbled {a garbled balance is an error} -body {
+    measure::offset_cost 39,0 41.0 10.0 40.0 40.5 20.0
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
