@@ -10,6 +10,7 @@ resonator's shunt capacitance C0. The residual C0 after calibration is the
 main figure.
 
 ```
+ sine_n ------+ (return of drive_p's divider and R1)
         +-->[drive_p  x(+1)   ]--> drv ----> resonator (off chip) ---> sense --+
  sine --+                                                                      |
         +-->[drive_n  x(-1.08)]--> drv_n -->[array 2.4 pF + 7 bits]--> sense --+
@@ -151,13 +152,13 @@ and change nothing else.
 |---|---|---|---|
 | bias | xschem | vdd vss ib_drp ib_drn ib_tia ib_pd | constant-gm reference with res_high_po and a start-up branch, four sinks of about 23 uA at tt (17 at ss_cold, 28 at ff) |
 | drive_amp | xschem | vdd vss ibias inp inn out | two-stage Miller op-amp with an lvt input pair on a biased well and a class-AB output, used by both drivers |
-| drive_p | SPICE | vdd vss ibias vcm in out fb | drive_amp behind a 1:1 divider, gain +1 |
+| drive_p | SPICE | vdd vss ibias vcm in inv out fb | drive_amp behind a 1:1 divider, gain +1; the divider and R1 return to inv (sine_n), so the input pair sits near vcm |
 | drive_n | SPICE | vdd vss ibias vcm in out fb | drive_amp inverting, R2/R1 = 27/25 from equal res_high_po units (778 and 840 ohm) |
 | array | xschem, drawn | vdd vss vcm drv_n top b0..b6 centre | 63 fixed units and bits of 2^k units of cap_mim_m3_1 (4.03 um square), a 2 um square centring cell, bottom plates switched between drv_n and vcm by lvt gates |
 | tia | xschem | vdd vss ibias vcm in out fb | two-stage Miller op-amp with Rf and Cf from fb to in |
 | peakdet | xschem | vdd vss ibias vcm in out fb det | OTA and charging pMOS (drain on out), Rz to the hold capacitor on det, bleed resistor to vcm |
 | comparator | xschem | vdd vss clk inp inn cmp | StrongARM latch with an lvt pair, SR latch and clock buffer |
-| readout | SPICE | vdd vss vcm vref sine drv sense clk cmp b0..b6 done det | the top level; vref is decoupled on chip, done switches the centring cell in |
+| readout | SPICE | vdd vss vcm vref sine sine_n drv sense clk cmp b0..b6 done det | the top level; vref is decoupled on chip, done switches the centring cell in |
 | sar_cal | SystemVerilog | clk rst_n cmp code[6:0] done sat | successive-approximation search, wrapped by sar_cosim for d_cosim |
 | sar_logic | SPICE | vdd vss clk rst_n cmp b0..b6 done sat | sar_cosim under d_cosim, with kit buffers on every input and output |
 
@@ -296,7 +297,7 @@ Every module is continuous in time.
 
 | Module | Equations | Parameters from |
 |---|---|---|
-| drive | gain and one pole from the sine's source to the output, plus the current that the input network returns to vcm | an AC run of both drivers with C0, the motional branch and the array into the TIA's virtual ground, at 9.88 MHz |
+| drive | gain and one pole from the sine's source to the output (sine_n is taken as its exact inverse) | an AC run of both drivers with C0, the motional branch and the array into the TIA's virtual ground, at 9.88 MHz |
 | array | (fixed + code x unit) from drv_n to the top plate, the other units from vcm, and the in-phase conductance at the code | AC runs of the array alone at codes 0, 127 and the calibrated code |
 | tia | Rf parallel Cf around a one-pole op-amp (DC gain and pole) with its input capacitance | a current injected at the TIA's input with its loads as in the readout, near DC and at 9.88 MHz |
 | peakdet | a fast rectifier onto the hold capacitor with its bleed, scaled to the block bench's slope and offset | the peakdet_gain bench, the model detector alone at the same two amplitudes, and Ch and Rb from their lines in the bench's netlist, measured in the kit's models at the corner |

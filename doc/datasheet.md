@@ -3,6 +3,7 @@
 bonny-null reads a Butterworth-Van Dyke resonator for an implantable biochemical sensor chip, on SKY130 at 1.8 V. It drives the resonator in phase and an on-chip MIM array in antiphase, so that the array cancels the resonator's shunt capacitance C0. A shunt-feedback TIA converts the summed current, and a peak detector reports the motional resistance Rm as a DC level on det. At start-up a successive-approximation search, clocked by a StrongARM comparator at 5 MHz, sets the array code.
 
 ```
+ sine_n ------+ (return of drive_p's divider and R1)
         +-->[drive_p  x(+1)   ]--> drv ----> resonator (off chip) ---> sense --+
  sine --+                                                                      |
         +-->[drive_n  x(-1.08)]--> drv_n -->[array 2.4 pF + 7 bits]--> sense --+
