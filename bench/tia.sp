@@ -31,12 +31,14 @@ xbuf cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
 iin 0 in dc 0 ac 1
 
 .control
-save v(out) i(vtia_supply) i(vbias_tia)
+save v(out) v(vcm) i(vtia_supply) i(vbias_tia)
 op
 let itia_ma = i(vtia_supply)*1000
 let ibias_ua = -i(vbias_tia)*1e6
+let out_offset_mv = (v(out) - v(vcm))*1000
 echo "itia_ma = $&itia_ma"
 echo "ibias_ua = $&ibias_ua"
+echo "out_offset_mv = $&out_offset_mv"
 
 ac lin 1 5e6 5e6
 let zt5_kohm = mag(v(out))/1000
