@@ -544,3 +544,66 @@ another run.
      - Each note restated from a run (failure note "Notes on the kick and the
        bias currents that disagreed with the runs").
      - The runs named in that note; the README's flow time from the CI run.
+
+Review of the plan for the stretch rows
+---------------------------------------
+
+The runs of the signed-off design showed four cases (R20 and R27 to R29)
+that the plan for the two stretch rows and the open crossing had to answer.
+That plan was then reviewed twice from the specification and the plan alone,
+by arithmetic and small ngspice decks of the reviewers' own: BR11 to BR19 on
+its first form, which returned drive_p's divider and R1 to drv_n and kept a
+resistive TIA of 27 kOhm, and BR20 to BR26 on its second, in which both
+drivers inverted a differential sine. Each finding changed the plan before
+the blocks were redesigned. Figures under "Covered by" come from the CI run
+named in the README unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - drive_p's input pair followed the divided sine, so at ss_cold its tail
+       M5 had 112 mV across it at the sine's peak against 123 mV of
+       saturation voltage (gds up 12.6 times, tail current down 12%). That
+       was the cause of the harmonic at the sampling instant at ss with res
+       and cap low, -2.24 and -3.81 mV against the 2 mV rows.
+     - medium
+     - The host supplies sine_n, the inverse of sine, and drive_p's divider
+       and R1 return to it. drv follows sine whatever sine_n does, and the
+       pair's inputs sit near vcm (failure note "drive_p's input common mode
+       and the single sine pin").
+     - COVER_R20
+   * - R27
+     - An offset v at the comparator costs 1/(|Zt(5 MHz)| w Vpin) per volt of
+       residual: 4.3 fF/mV at tt and 4.8 at ff with |Zt(5 MHz)| of 14.2 and
+       13.4 kOhm. The offset row's 10 mV bound alone took 48 fF at ff, and
+       the stretch row missed at 1 of 24 points (67.3 fF).
+     - medium
+     - Cf sets the TIA's gain at 5 and 9.88 MHz (Rf 215 kOhm, Cf 0.85 pF), so
+       |Zt(5 MHz)| is 30 to 41 kOhm (tia at the four corners and the
+       crossings, schematic).
+     - COVER_R27
+   * - R28
+     - The input noise at ss with the pads was 6.17 pA/rtHz: TIA 4.38 (its
+       nMOS mirror 3.56, of which flicker 2.27; its pair 2.31; Rf 0.96),
+       drive_p 3.30 (its four resistors 2.43), drive_n 2.61, bias 1.00, array
+       0.42 (make noise at commit 5ea4ac7, doc/noise.md there). The stretch
+       row is 4.
+     - medium
+     - The TIA's load is an lvt mirror over res_high_po degeneration under a
+       2000/0.5 um pair on a 2.68 mA tail; COVER_R28_FIX
+     - COVER_R28
+   * - R29
+     - The TIA's note on M3 said that a gm well under the pair's kept the
+       mirror's noise low, while M3 and M4 were the largest source of the
+       readout's noise.
+     - low
+     - The load is redesigned and every note in the TIA restates a figure of
+       its run (noise_breakdown at tt and ss).
+     - make noise (doc/noise.md).

@@ -155,7 +155,7 @@ and change nothing else.
 | drive_p | SPICE | vdd vss ibias vcm in inv out fb | drive_amp behind a 1:1 divider, gain +1; the divider and R1 return to inv (sine_n), so the input pair sits near vcm |
 | drive_n | SPICE | vdd vss ibias vcm in out fb | drive_amp inverting, R2/R1 = 27/25 from equal res_high_po units (778 and 840 ohm) |
 | array | xschem, drawn | vdd vss vcm drv_n top b0..b6 centre | 63 fixed units and bits of 2^k units of cap_mim_m3_1 (4.03 um square), a 2 um square centring cell, bottom plates switched between drv_n and vcm by lvt gates |
-| tia | xschem | vdd vss ibias vcm in out fb | two-stage Miller op-amp with Rf and Cf from fb to in |
+| tia | xschem | vdd vss ibias vcm in out fb | two-stage Miller op-amp (lvt pair, lvt load over res_high_po degeneration, a replica cascode that holds the output current) with Rf of 215 kOhm and Cf of 0.85 pF from fb to in, so that Cf sets the gain at 5 and 9.88 MHz |
 | peakdet | xschem | vdd vss ibias vcm in out fb det | OTA and charging pMOS (drain on out), Rz to the hold capacitor on det, bleed resistor to vcm |
 | comparator | xschem | vdd vss clk inp inn cmp | StrongARM latch with an lvt pair, SR latch and clock buffer |
 | readout | SPICE | vdd vss vcm vref sine sine_n drv sense clk cmp b0..b6 done det | the top level; vref is decoupled on chip, done switches the centring cell in |
