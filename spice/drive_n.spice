@@ -2,14 +2,12 @@
 xamp vdd vss ibias vcm inn out drive_amp
 
 * FEEDBACK
-* R1 and R2 are built from one 21k unit (27 and 25 in parallel), so R2/R1 = 27/25 tracks
-* over process and temperature, and the mismatch averages over 52 units.
-xr1 in inn vss sky130_fd_pr__res_high_po W=0.35 L=20.15 mult=27 m=27   ; 778 ohm, low for noise
-xr2 fb inn vss sky130_fd_pr__res_high_po W=0.35 L=20.15 mult=25 m=25   ; 840 ohm, 1.08 x R1, centres the C0 range between both array extraction readings
-
-* PHASE LEAD
-* A small capacitor across R1 leads drv_n by about 0.5 degree at 9.88 MHz. It
-* offsets the lag of the array switches, which grows with the selected array
-* just as this correction does, so the in-phase residual stays small at 6 pF.
-xlead in inn sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1 mf=1 m=1   ; 0.18 pF, w R1 C near 0.009 at 9.88 MHz
+* R1 and R2 are 27 and 25 of one res_high_po unit, C1 and C2 27 and 25 of one
+* MIM unit, so both branches share one time constant and the gain is 27/25 at
+* every frequency, over process and temperature. The capacitors set the gain
+* at 5 and 9.88 MHz, the resistors only the DC level.
+xr1 in inn vss sky130_fd_pr__res_high_po W=0.35 L=217 mult=27 m=27    ; 8.0k
+xr2 fb inn vss sky130_fd_pr__res_high_po W=0.35 L=217 mult=25 m=25    ; 8.7k
+xc1 in inn sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 mult=27 m=27      ; 17.2 pF
+xc2 fb inn sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 mult=25 m=25      ; 15.9 pF
 .ends drive_n

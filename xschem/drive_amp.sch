@@ -42,22 +42,24 @@ mult=1}
 C {lab_pin.sym} 0 -230 2 0 {name=l44 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 0 -170 2 0 {name=l45 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {42 kOhm, with CF and the M5 and
-M7 gates a pole near 0.7 MHz keeps
-the bias cell's noise off the tail
-and the output source} 40 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {42 kOhm. With CF it filters the bias
+cell's noise off the tail and the
+output source: the bias cell adds
+0.28 pA/rtHz at the TIA input at ss
+(noise_breakdown)} 40 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CF model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 2 0 {name=l47 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 0 30 2 0 {name=l48 sig_type=std_logic lab=vdd}
-T {1.8 pF to vdd, holds pbias against
+T {5.0 pF to vdd, holds pbias against
 the output swing coupled through
-the Cgd of M7} 40 40 0 0 0.15 0.15 {}
+the Cgd of M7 and keeps RF's share
+at 0.12 pA/rtHz at ss (noise_breakdown)} 40 40 0 0 0.15 0.15 {}
 T {INPUT PAIR} 400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M5
 W=5
 L=0.5
 nf=1
-mult=108
+mult=120
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -71,12 +73,13 @@ C {lab_pin.sym} 620 -370 2 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -430 2 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l7 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 620 -400 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {tail, 36 x MB, 763 uA at tt (543 at ss_cold, 923 at ff)} 660 -360 0 0 0.15 0.15 {}
+T {tail, 40 x MB, 851 uA at tt (606 at ss_cold, 1.24 mA
+at ff_hot_low; drive_loop circuit at its operating point)} 660 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
 W=5
 L=0.35
 nf=1
-mult=104
+mult=180
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -90,17 +93,18 @@ C {lab_pin.sym} 420 -170 2 0 {name=l9 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 -230 2 0 {name=l10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -200 2 0 {name=l12 sig_type=std_logic lab=wb}
-T {lvt pair, 520 um near weak
-inversion: gm 5.0 mS at tt (4.0 at
-ss_cold) sets the input noise. The well is on wb, so Vsg
-rises where the tail falls at ff hot
-and drops near the top of the swing
-at ss cold} 460 -160 0 0 0.15 0.15 {}
+T {lvt pair, 900 um near weak
+inversion: gm 6.1 mS at tt (4.8 at
+ss_cold) sets the input noise, 0.81
+pA/rtHz per device at ss in drive_n
+(noise_breakdown). Its capacitance
+is small beside the 17 pF networks.
+The well is on wb} 460 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M2
 W=5
 L=0.35
 nf=1
-mult=104
+mult=180
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -117,7 +121,7 @@ C {lab_pin.sym} 1020 -200 2 0 {name=l16 sig_type=std_logic lab=wb}
 T {matches M1} 1060 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3
 W=6
-L=4
+L=1
 nf=1
 mult=48
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,18 +134,19 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 2 0 {name=l17 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 420 30 2 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 30 2 0 {name=l18 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {mirror load, L = 4 avoids the 1.6x
-thermal noise the models give at
-L = 2. W/L of 72 keeps d1 at 0.65 V
-at ff, 1.62 V, 85 C, where the bias
-cell gives 32.3 uA, so M1 stays
-saturated at the bottom of the swing} 460 40 0 0 0.15 0.15 {}
+T {mirror load, W/L of 288 at L = 1.
+The small gate area keeps the
+mirror's pole far above 9.88 MHz,
+so the tail's noise still cancels
+at x1 there. A 6/4 um mirror with
+96 fingers doubled drive_p's other
+share at ss (noise_breakdown)} 460 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M4
 W=6
-L=4
+L=1
 nf=1
 mult=48
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -154,7 +159,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 -30 2 0 {name=l21 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1020 30 2 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 30 2 0 {name=l22 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 980 0 0 0 {name=l23 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1020 0 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {matches M3} 1060 40 0 0 0.15 0.15 {}
@@ -163,7 +168,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M7
 W=5
 L=0.5
 nf=1
-mult=168
+mult=160
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -177,16 +182,16 @@ C {lab_pin.sym} 1820 -370 2 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 -430 2 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=l27 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1820 -400 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {output pMOS, 56 x MB, 1.24 mA at
-rest at tt and 0.90 mA at ss_cold,
-against the 0.56 mA peak that the
-1 kOhm network and the array draw
-from drive_n in the power bench.
+T {output pMOS, 53 x MB, 1.18 mA at
+rest at tt and 0.86 mA at ss_cold.
 CAB drives its gate from x1, so it
-pushes while M6 pulls} 1860 -360 0 0 0.15 0.15 {}
+pushes while M6 pulls. Cut from
+1.24 mA to pay for the tail, so each
+driver draws 3.75 mW at tt
+(power_blocks)} 1860 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6
 W=5
-L=0.15
+L=0.25
 nf=1
 mult=28
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -202,54 +207,62 @@ C {lab_pin.sym} 1820 -30 2 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 30 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l31 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1820 0 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {lvt brings x1 down to about 0.65 V
-and tracks the lvt mirror, so M2
-keeps 0.4 V or more at the bottom
-of the swing. With M7 the output gm
-keeps the output pole above the
-crossover} 1860 40 0 0 0.15 0.15 {}
+T {lvt, 28 fingers of 5/0.25 um put x1
+within 31 mV of d1 at every corner
+and crossing, so drv's offset stays
+within 7 mV, and keep M6 saturated
+at the bottom of drv_n's swing at
+ff_hot_low (Vdsat 0.14 V; drive_loop
+circuit at its operating point)} 1860 40 0 0 0.15 0.15 {}
 T {COMPENSATION} 2400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -200 0 0 {name=RZ
 W=1.41
-L=2.5
+L=0.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2600 -230 2 0 {name=l33 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2600 -170 2 0 {name=l34 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2580 -200 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {about 0.8 kOhm, puts the Miller
-zero in the left half plane near
-the loop crossing, with 66 deg or
-more for both drivers and the pads} 2640 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {about 460 ohm, puts the Miller zero
+in the left half plane near the loop
+crossing, with 64.6 deg or more for
+drive_p and 69.4 for drive_n at every
+corner and crossing (drive_loop)} 2640 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 2 0 {name=l36 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2600 30 2 0 {name=l37 sig_type=std_logic lab=out}
-T {1.94 pF, scaled with the pair gm
-for a GBW of 230 MHz at ss} 2640 40 0 0 0.15 0.15 {}
+T {3.2 pF, GBW 219 MHz at tt and 160 at
+ss_cold (drive_loop). C0, the pads and
+the capacitive networks load drv, so a
+higher GBW costs drive_p's margin at
+ss_passive_low} 2640 40 0 0 0.15 0.15 {}
 T {CLASS AB} 2400 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 400 0 0 {name=CAB model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 400 0 0 {name=CAB model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 370 2 0 {name=l49 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2600 430 2 0 {name=l50 sig_type=std_logic lab=pgate}
-T {1.5 pF, sized so that M7's signal
-current comes near that of M6. The
-second harmonic on drv_n fell from
-0.73 to 0.16 mV at tt. A larger CAB
-loads x1 with the M7 gate and costs
-phase margin} 2640 440 0 0 0.15 0.15 {}
+T {4.6 pF, sized so that M7's signal
+current comes near that of M6. At tt
+with 6.0 pF the second harmonic on
+drv_n fell from 0.27 mV with 1.5 pF
+to 0.15 mV, and from -1.92 to -1.09 mV
+at the sampling instant (drive_match).
+It loads x1 with the M7 gate and costs
+3.5 deg of drive_p's margin at
+ss_passive_low (drive_loop)} 2640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 400 0 0 {name=RAB
 W=0.35
-L=200
+L=500
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3000 370 2 0 {name=l51 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 3000 430 2 0 {name=l52 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2980 400 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {about 190 kOhm holds the M7 gate
-at pbias. With CAB and the gate
-capacitance the corner is near
-0.2 MHz} 3040 440 0 0 0.15 0.15 {}
+T {about 500 kOhm holds the M7 gate
+at pbias. CAB shorts its noise at
+9.88 MHz, 0.06 pA/rtHz at ss
+(noise_breakdown)} 3040 440 0 0 0.15 0.15 {}
 T {WELL BIAS} 400 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RWT
 W=0.35
@@ -269,18 +282,17 @@ mult=1}
 C {lab_pin.sym} 1000 370 2 0 {name=l57 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 1000 430 2 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 400 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {wb at 0.85 vdd, 8 uA. The tail runs
-from 0.83 V to 1.52 V at 1.62 V, so
-the well is reverse biased by up to
-0.55 V at the bottom of the swing and
-forward biased by 0.15 V at most at
-the top, where the junction current
-is negligible} 640 440 0 0 0.15 0.15 {}
+T {wb at 0.85 vdd, 8 uA. At ff_hot_low
+the well sits about 0.33 V above the
+tail, and the body effect lifts the
+tail so that M1 keeps 346 mV. At
+ss_cold the margin is 0.08 V and the
+tail keeps 320 mV (drive_match)} 640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CWB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 2 0 {name=l60 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 1400 430 2 0 {name=l61 sig_type=std_logic lab=vdd}
-T {3.2 pF holds wb against the tail
-swing coupled through the pair's
+T {3.2 pF holds wb against the tail's
+ripple coupled through the pair's
 junctions} 1440 440 0 0 0.15 0.15 {}
 T {WIRE LOADS} 3200 -500 0 0 0.3 0.3 {}
 C {capa.sym} 3400 -200 0 0 {name=cwire_out
@@ -307,3 +319,29 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 4200 -230 2 0 {name=l42 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 4200 -170 2 0 {name=l43 sig_type=std_logic lab=vss}
 T {tail route} 4230 -160 0 0 0.15 0.15 {}
+T {MIRROR DEGENERATION} 1600 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 400 0 0 {name=R3
+W=5.73
+L=2.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1700 370 2 0 {name=l62 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1700 430 2 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 400 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R4
+W=5.73
+L=2.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2100 370 2 0 {name=l65 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 2100 430 2 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 400 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {214 ohm, 0.12 V at tt. With R4 it
+takes the mirror and its resistors
+in drive_n from the first cut's 1.66
+to 1.05 pA/rtHz at ss, where M3 and
+M4 give 0.73 and R3 and R4 0.75
+(noise_breakdown)} 1740 440 0 0 0.15 0.15 {}
+T {matches R3} 2140 440 0 0 0.15 0.15 {}
