@@ -45,7 +45,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {42 kOhm. With CF it filters the bias
 cell's noise off the tail and the
 output source: the bias cell adds
-0.28 pA/rtHz at the TIA input at ss
+0.26 pA/rtHz at the TIA input at ss
 (noise_breakdown)} 40 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CF model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 2 0 {name=l47 sig_type=std_logic lab=pbias}
@@ -53,13 +53,13 @@ C {lab_pin.sym} 0 30 2 0 {name=l48 sig_type=std_logic lab=vdd}
 T {5.0 pF to vdd, holds pbias against
 the output swing coupled through
 the Cgd of M7 and keeps RF's share
-at 0.12 pA/rtHz at ss (noise_breakdown)} 40 40 0 0 0.15 0.15 {}
+at 0.11 pA/rtHz at ss (noise_breakdown)} 40 40 0 0 0.15 0.15 {}
 T {INPUT PAIR} 400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M5
 W=5
 L=0.5
 nf=1
-mult=120
+mult=150
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -73,13 +73,15 @@ C {lab_pin.sym} 620 -370 2 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -430 2 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l7 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 620 -400 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {tail, 40 x MB, 851 uA at tt (606 at ss_cold, 1.24 mA
-at ff_hot_low; drive_loop circuit at its operating point)} 660 -360 0 0 0.15 0.15 {}
+T {tail, 50 x MB, 1.07 mA at tt (0.76 at ss_cold, 1.55 mA
+at ff_hot_low; drive_loop circuit at its operating point).
+It takes 215 uA from the output stage, which raises the
+pair's gm at the same power} 660 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
 W=5
 L=0.35
 nf=1
-mult=180
+mult=420
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -93,18 +95,19 @@ C {lab_pin.sym} 420 -170 2 0 {name=l9 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 -230 2 0 {name=l10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -200 2 0 {name=l12 sig_type=std_logic lab=wb}
-T {lvt pair, 900 um near weak
-inversion: gm 6.1 mS at tt (4.8 at
-ss_cold) sets the input noise, 0.81
-pA/rtHz per device at ss in drive_n
-(noise_breakdown). Its capacitance
-is small beside the 17 pF networks.
-The well is on wb} 460 -160 0 0 0.15 0.15 {}
+T {lvt pair, 2100 um near weak
+inversion: gm 8.4 mS at tt (6.6 at
+ss_cold) sets the input noise, 0.66
+pA/rtHz per device at ss in drive_p,
+against 0.82 with 900 um
+(noise_breakdown). xc2 in both
+drivers offsets part of its input
+capacitance. The well is on wb} 460 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M2
 W=5
 L=0.35
 nf=1
-mult=180
+mult=420
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -123,7 +126,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3
 W=6
 L=1
 nf=1
-mult=48
+mult=60
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -137,18 +140,19 @@ C {lab_pin.sym} 420 -30 2 0 {name=l17 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 30 2 0 {name=l18 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {mirror load, W/L of 288 at L = 1.
+T {mirror load, 60 fingers of 6/1 um,
+scaled with the tail so that d1
+stays at 0.67 V at tt (drive_loop
+circuit at its operating point).
 The small gate area keeps the
 mirror's pole far above 9.88 MHz,
 so the tail's noise still cancels
-at x1 there. A 6/4 um mirror with
-96 fingers doubled drive_p's other
-share at ss (noise_breakdown)} 460 40 0 0 0.15 0.15 {}
+at x1 there} 460 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M4
 W=6
 L=1
 nf=1
-mult=48
+mult=60
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -168,7 +172,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M7
 W=5
 L=0.5
 nf=1
-mult=160
+mult=128
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -182,18 +186,18 @@ C {lab_pin.sym} 1820 -370 2 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 -430 2 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=l27 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1820 -400 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {output pMOS, 53 x MB, 1.18 mA at
-rest at tt and 0.86 mA at ss_cold.
-CAB drives its gate from x1, so it
-pushes while M6 pulls. Cut from
-1.24 mA to pay for the tail, so each
-driver draws 3.75 mW at tt
+T {output pMOS, 128 fingers, 43 x MB,
+0.95 mA at rest at tt and 0.69 mA
+at ss_cold. CAB drives its gate from
+x1, so it pushes while M6 pulls. Cut
+from 1.18 mA to pay for the tail, so
+each driver draws 3.73 mW at tt
 (power_blocks)} 1860 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6
 W=5
 L=0.25
 nf=1
-mult=28
+mult=21
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -207,16 +211,16 @@ C {lab_pin.sym} 1820 -30 2 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 30 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l31 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1820 0 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {lvt, 28 fingers of 5/0.25 um put x1
-within 31 mV of d1 at every corner
+T {lvt, 21 fingers of 5/0.25 um put x1
+within 27 mV of d1 at every corner
 and crossing, so drv's offset stays
-within 7 mV, and keep M6 saturated
-at the bottom of drv_n's swing at
-ff_hot_low (Vdsat 0.14 V; drive_loop
-circuit at its operating point)} 1860 40 0 0 0.15 0.15 {}
+within 6.3 mV, where 22 fingers left
+7.2 mV at ff_hot_low. Vdsat is 0.14 V
+there (drive_loop circuit at its
+operating point)} 1860 40 0 0 0.15 0.15 {}
 T {COMPENSATION} 2400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -200 0 0 {name=RZ
-W=1.41
+W=2.0
 L=0.8
 model=res_high_po
 spiceprefix=X
@@ -224,32 +228,35 @@ mult=1}
 C {lab_pin.sym} 2600 -230 2 0 {name=l33 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2600 -170 2 0 {name=l34 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2580 -200 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {about 460 ohm, puts the Miller zero
+T {about 330 ohm, puts the Miller zero
 in the left half plane near the loop
-crossing, with 64.6 deg or more for
-drive_p and 69.4 for drive_n at every
-corner and crossing (drive_loop)} 2640 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+crossing. In a trial with a 1500 um
+pair, 460 ohm moved the crossing up
+and left 56.5 deg at ff, 330 ohm 71.6.
+Both drivers keep 66.6 deg or more at
+every corner and crossing (drive_loop)} 2640 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 2 0 {name=l36 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2600 30 2 0 {name=l37 sig_type=std_logic lab=out}
-T {3.2 pF, GBW 219 MHz at tt and 160 at
-ss_cold (drive_loop). C0, the pads and
-the capacitive networks load drv, so a
-higher GBW costs drive_p's margin at
-ss_passive_low} 2640 40 0 0 0.15 0.15 {}
+T {5.0 pF, GBW 205 MHz at tt and 148 at
+ss_cold (drive_loop). 4.6 pF left
+62.9 deg at ss_passive_low, and the
+second harmonic on drv_n at ss_cold
+rose from 0.264 to 0.278 mV with the
+step to 5.0 pF (drive_match, CAB of
+9.8 pF)} 2640 40 0 0 0.15 0.15 {}
 T {CLASS AB} 2400 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 400 0 0 {name=CAB model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 400 0 0 {name=CAB model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 370 2 0 {name=l49 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2600 430 2 0 {name=l50 sig_type=std_logic lab=pgate}
-T {4.6 pF, sized so that M7's signal
-current comes near that of M6. At tt
-with 6.0 pF the second harmonic on
-drv_n fell from 0.27 mV with 1.5 pF
-to 0.15 mV, and from -1.92 to -1.09 mV
-at the sampling instant (drive_match).
-It loads x1 with the M7 gate and costs
-3.5 deg of drive_p's margin at
-ss_passive_low (drive_loop)} 2640 440 0 0 0.15 0.15 {}
+T {12.8 pF, so that M7 takes nearly all
+of x1's swing and its signal current
+comes near that of M6. At ss_cold with
+6.0 pF the second harmonic on drv_n
+fell from 0.278 mV with 9.8 pF to
+0.258 mV, and at ff_hot_low the
+sampling instant moved from -1.39 to
+-1.53 mV (drive_match)} 2640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 400 0 0 {name=RAB
 W=0.35
 L=500
@@ -261,7 +268,7 @@ C {lab_pin.sym} 3000 430 2 0 {name=l52 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2980 400 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {about 500 kOhm holds the M7 gate
 at pbias. CAB shorts its noise at
-9.88 MHz, 0.06 pA/rtHz at ss
+9.88 MHz, 0.05 pA/rtHz at ss
 (noise_breakdown)} 3040 440 0 0 0.15 0.15 {}
 T {WELL BIAS} 400 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RWT
@@ -282,12 +289,11 @@ mult=1}
 C {lab_pin.sym} 1000 370 2 0 {name=l57 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 1000 430 2 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 400 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {wb at 0.85 vdd, 8 uA. At ff_hot_low
-the well sits about 0.33 V above the
-tail, and the body effect lifts the
-tail so that M1 keeps 346 mV. At
-ss_cold the margin is 0.08 V and the
-tail keeps 320 mV (drive_match)} 640 440 0 0 0.15 0.15 {}
+T {wb at 0.85 vdd, 8 uA. The body
+effect lifts the tail at ff_hot_low,
+where the pair keeps 304 mV over the
+cycle, and the tail source keeps
+327 mV at ss_passive_low (drive_match)} 640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CWB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 2 0 {name=l60 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 1400 430 2 0 {name=l61 sig_type=std_logic lab=vdd}
@@ -321,7 +327,7 @@ C {lab_pin.sym} 4200 -170 2 0 {name=l43 sig_type=std_logic lab=vss}
 T {tail route} 4230 -160 0 0 0.15 0.15 {}
 T {MIRROR DEGENERATION} 1600 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 400 0 0 {name=R3
-W=5.73
+W=7.16
 L=2.5
 model=res_high_po
 spiceprefix=X
@@ -330,7 +336,7 @@ C {lab_pin.sym} 1700 370 2 0 {name=l62 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1700 430 2 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 400 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R4
-W=5.73
+W=7.16
 L=2.5
 model=res_high_po
 spiceprefix=X
@@ -338,10 +344,11 @@ mult=1}
 C {lab_pin.sym} 2100 370 2 0 {name=l65 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 2100 430 2 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 400 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {214 ohm, 0.12 V at tt. With R4 it
-takes the mirror and its resistors
-in drive_n from the first cut's 1.66
-to 1.05 pA/rtHz at ss, where M3 and
-M4 give 0.73 and R3 and R4 0.75
-(noise_breakdown)} 1740 440 0 0 0.15 0.15 {}
+T {171 ohm, 0.09 V at tt, scaled with
+the mirror. In drive_p at ss, M3, M4,
+R3 and R4 give 0.36, 0.46, 0.38 and
+0.48 pA/rtHz (noise_breakdown). 283
+ohm under 96 fingers cut that side's
+noise power by 30% but took drv's
+offset to -16 mV at ff_hot_low} 1740 440 0 0 0.15 0.15 {}
 T {matches R3} 2140 440 0 0 0.15 0.15 {}
