@@ -9,4 +9,6 @@ Fix:
 - CAB is 4.6 pF instead of 1.5 pF, so M7 takes nearly all of x1's swing. At tt with 6.0 pF drv_n fell from 0.27 to 0.15 mV, and the sampling instant from -1.92 to -1.09 mV (drive_match). It costs 3.5 deg of drive_p's margin at ss_passive_low (drive_loop).
 - M6 has 28 fingers and the mirror 214 ohm in place of 280, which took ff_hot_low to 0.17 and 0.22 mV with -1.40 mV (drive_match).
 
-Every corner and crossing now reads 0.23 mV or less on both outputs, and -1.68 mV at worst at the sampling instant (ss_cold, 6.0 pF). The first cut had 0.35 mV on drv_n at ss_cold.
+With the capacitive networks every corner and crossing then read 0.23 mV or less on both outputs, and -1.68 mV at worst at the sampling instant (ss_cold, 6.0 pF). The first cut had 0.35 mV on drv_n at ss_cold.
+
+Status: the networks are resistive again (drive-network-pin-limit.md), and the output stage now carries 0.95 mA with CAB at 12.8 pF and M6 at 21 fingers. The second harmonic with those networks is in drive-output-current.md.

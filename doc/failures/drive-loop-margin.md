@@ -4,6 +4,6 @@ With the short mirror, CC scaled with the pair's gm to 2.7 pF and the first cut'
 
 Cause: the first cut's slow mirror made a pole-zero pair that held the loop gain down above 30 MHz. Without it the loop gain fell by only 16 dB per decade from 10 to 100 MHz, and RZ's zero, near 1/(RZ CC), moved down with every increase of CC. drv's load also grew, from C0 and a 2 kOhm path to C0 and the series of the network's capacitors, about 9 pF.
 
-Fix: RZ is about 460 ohm and CC 3.2 pF. drive_p keeps 69.4 deg at tt and 64.6 deg at ss_passive_low, its worst case, and drive_n 69.4 deg or more (drive_loop).
+Fix: RZ became about 460 ohm and CC 3.2 pF, which gave drive_p 69.4 deg at tt and 64.6 deg at ss_passive_low with the capacitive networks (drive_loop).
 
-Status: the GBW fell to 171 MHz at ss, against 242 MHz for the first cut, so both drivers lag about 6.9 deg at 9.88 MHz at ss against 4.8 (drive_match's AC point, schematic). The lags still match within 0.1 deg.
+Status: the networks are resistive again, and the pair's input capacitance on them now sets the margin (drive-input-capacitance.md). RZ is about 330 ohm and CC 5.0 pF, and both drivers keep 66.6 deg or more at every corner and crossing (drive_loop). The GBW is 160 MHz at ss, so both drivers lag about 7.4 deg at 9.88 MHz there, and the lags match within 0.08 deg (drive_match, schematic).
