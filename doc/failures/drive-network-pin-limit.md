@@ -20,3 +20,5 @@ What was tried on the amplifier, drive_p at ss (noise_breakdown, schematic):
 drive_n's unit is 15.9k, which puts sine at 256 ohm at ff. A 15.1k unit reads 249.8 ohm there (sine_input), and the 21k unit leaves the gain ratio's change at 0.156% at ss_cold (drive_match).
 
 Status: drive_p reads 2.24 and drive_n 1.78 pA/rtHz at ss, and 1.92 and 1.50 at tt, of which the networks give 1.84 and 1.28 at ss (noise_breakdown, schematic). At ff sine_n reads 255 ohm and sine 256 ohm (sine_input). The networks' capacitors, which offset the pair's input capacitance and lead drv_n, add up to 2.6 pF.
+
+Open: at the ss_passive_low crossing the pins read 240 ohm (sine) and 239 ohm (sine_n), about 2.1 mA peak from the host (sine_input, schematic). The ss process widens the poly, which takes res_high_po about 3% below res low alone. 34 units of 21k in drive_p with a 16.8k unit in drive_n read 254 and 253 ohm there, but leave drive_p at 2.29 pA/rtHz at ss (noise_breakdown), so the networks stay sized for the four corners.
