@@ -42,22 +42,24 @@ mult=1}
 C {lab_pin.sym} 0 -230 2 0 {name=l44 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 0 -170 2 0 {name=l45 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {42 kOhm, with CF and the M5 and
-M7 gates a pole near 0.7 MHz keeps
-the bias cell's noise off the tail
-and the output source} 40 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {42 kOhm. With CF it filters the bias
+cell's noise off the tail and the
+output source: the bias cell adds
+0.26 pA/rtHz at the TIA input at ss
+(noise_breakdown)} 40 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CF model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 2 0 {name=l47 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 0 30 2 0 {name=l48 sig_type=std_logic lab=vdd}
-T {1.8 pF to vdd, holds pbias against
+T {5.0 pF to vdd, holds pbias against
 the output swing coupled through
-the Cgd of M7} 40 40 0 0 0.15 0.15 {}
+the Cgd of M7 and keeps RF's share
+at 0.11 pA/rtHz at ss (noise_breakdown)} 40 40 0 0 0.15 0.15 {}
 T {INPUT PAIR} 400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M5
 W=5
 L=0.5
 nf=1
-mult=108
+mult=150
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -71,12 +73,15 @@ C {lab_pin.sym} 620 -370 2 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -430 2 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l7 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 620 -400 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {tail, 36 x MB, 763 uA at tt (543 at ss_cold, 923 at ff)} 660 -360 0 0 0.15 0.15 {}
+T {tail, 50 x MB, 1.07 mA at tt (0.76 at ss_cold, 1.55 mA
+at ff_hot_low; drive_loop circuit at its operating point).
+It takes 215 uA from the output stage, which raises the
+pair's gm at the same power} 660 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
 W=5
 L=0.35
 nf=1
-mult=104
+mult=420
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -90,17 +95,19 @@ C {lab_pin.sym} 420 -170 2 0 {name=l9 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 -230 2 0 {name=l10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -200 2 0 {name=l12 sig_type=std_logic lab=wb}
-T {lvt pair, 520 um near weak
-inversion: gm 5.0 mS at tt (4.0 at
-ss_cold) sets the input noise. The well is on wb, so Vsg
-rises where the tail falls at ff hot
-and drops near the top of the swing
-at ss cold} 460 -160 0 0 0.15 0.15 {}
+T {lvt pair, 2100 um near weak
+inversion: gm 8.4 mS at tt (6.6 at
+ss_cold) sets the input noise, 0.66
+pA/rtHz per device at ss in drive_p,
+against 0.82 with 900 um
+(noise_breakdown). xc2 in both
+drivers offsets part of its input
+capacitance. The well is on wb} 460 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M2
 W=5
 L=0.35
 nf=1
-mult=104
+mult=420
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -117,9 +124,9 @@ C {lab_pin.sym} 1020 -200 2 0 {name=l16 sig_type=std_logic lab=wb}
 T {matches M1} 1060 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3
 W=6
-L=4
+L=1
 nf=1
-mult=48
+mult=60
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -130,20 +137,22 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 2 0 {name=l17 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 420 30 2 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 30 2 0 {name=l18 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {mirror load, L = 4 avoids the 1.6x
-thermal noise the models give at
-L = 2. W/L of 72 keeps d1 at 0.65 V
-at ff, 1.62 V, 85 C, where the bias
-cell gives 32.3 uA, so M1 stays
-saturated at the bottom of the swing} 460 40 0 0 0.15 0.15 {}
+T {mirror load, 60 fingers of 6/1 um,
+scaled with the tail so that d1
+stays at 0.67 V at tt (drive_loop
+circuit at its operating point).
+The small gate area keeps the
+mirror's pole far above 9.88 MHz,
+so the tail's noise still cancels
+at x1 there} 460 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M4
 W=6
-L=4
+L=1
 nf=1
-mult=48
+mult=60
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -154,7 +163,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 -30 2 0 {name=l21 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1020 30 2 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 30 2 0 {name=l22 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 980 0 0 0 {name=l23 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1020 0 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {matches M3} 1060 40 0 0 0.15 0.15 {}
@@ -163,7 +172,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M7
 W=5
 L=0.5
 nf=1
-mult=168
+mult=128
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -177,18 +186,18 @@ C {lab_pin.sym} 1820 -370 2 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 -430 2 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=l27 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1820 -400 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {output pMOS, 56 x MB, 1.24 mA at
-rest at tt and 0.90 mA at ss_cold,
-against the 0.56 mA peak that the
-1 kOhm network and the array draw
-from drive_n in the power bench.
-CAB drives its gate from x1, so it
-pushes while M6 pulls} 1860 -360 0 0 0.15 0.15 {}
+T {output pMOS, 128 fingers, 43 x MB,
+0.95 mA at rest at tt and 0.69 mA
+at ss_cold. CAB drives its gate from
+x1, so it pushes while M6 pulls. Cut
+from 1.18 mA to pay for the tail, so
+each driver draws 3.73 mW at tt
+(power_blocks)} 1860 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6
 W=5
-L=0.15
+L=0.25
 nf=1
-mult=28
+mult=21
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -202,54 +211,65 @@ C {lab_pin.sym} 1820 -30 2 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 30 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l31 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1820 0 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {lvt brings x1 down to about 0.65 V
-and tracks the lvt mirror, so M2
-keeps 0.4 V or more at the bottom
-of the swing. With M7 the output gm
-keeps the output pole above the
-crossover} 1860 40 0 0 0.15 0.15 {}
+T {lvt, 21 fingers of 5/0.25 um put x1
+within 27 mV of d1 at every corner
+and crossing, so drv's offset stays
+within 6.3 mV, where 22 fingers left
+7.2 mV at ff_hot_low. Vdsat is 0.14 V
+there (drive_loop circuit at its
+operating point)} 1860 40 0 0 0.15 0.15 {}
 T {COMPENSATION} 2400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -200 0 0 {name=RZ
-W=1.41
-L=2.5
+W=2.0
+L=0.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2600 -230 2 0 {name=l33 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2600 -170 2 0 {name=l34 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2580 -200 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {about 0.8 kOhm, puts the Miller
-zero in the left half plane near
-the loop crossing, with 66 deg or
-more for both drivers and the pads} 2640 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {about 330 ohm, puts the Miller zero
+in the left half plane near the loop
+crossing. In a trial with a 1500 um
+pair, 460 ohm moved the crossing up
+and left 56.5 deg at ff, 330 ohm 71.6.
+Both drivers keep 66.6 deg or more at
+every corner and crossing (drive_loop)} 2640 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 2 0 {name=l36 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2600 30 2 0 {name=l37 sig_type=std_logic lab=out}
-T {1.94 pF, scaled with the pair gm
-for a GBW of 230 MHz at ss} 2640 40 0 0 0.15 0.15 {}
+T {5.0 pF, GBW 205 MHz at tt and 148 at
+ss_cold (drive_loop). 4.6 pF left
+62.9 deg at ss_passive_low, and the
+second harmonic on drv_n at ss_cold
+rose from 0.264 to 0.278 mV with the
+step to 5.0 pF (drive_match, CAB of
+9.8 pF)} 2640 40 0 0 0.15 0.15 {}
 T {CLASS AB} 2400 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 400 0 0 {name=CAB model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 400 0 0 {name=CAB model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 370 2 0 {name=l49 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2600 430 2 0 {name=l50 sig_type=std_logic lab=pgate}
-T {1.5 pF, sized so that M7's signal
-current comes near that of M6. The
-second harmonic on drv_n fell from
-0.73 to 0.16 mV at tt. A larger CAB
-loads x1 with the M7 gate and costs
-phase margin} 2640 440 0 0 0.15 0.15 {}
+T {12.8 pF, so that M7 takes nearly all
+of x1's swing and its signal current
+comes near that of M6. At ss_cold with
+6.0 pF the second harmonic on drv_n
+fell from 0.278 mV with 9.8 pF to
+0.258 mV, and at ff_hot_low the
+sampling instant moved from -1.39 to
+-1.53 mV (drive_match)} 2640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 400 0 0 {name=RAB
 W=0.35
-L=200
+L=500
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3000 370 2 0 {name=l51 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 3000 430 2 0 {name=l52 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2980 400 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {about 190 kOhm holds the M7 gate
-at pbias. With CAB and the gate
-capacitance the corner is near
-0.2 MHz} 3040 440 0 0 0.15 0.15 {}
+T {about 500 kOhm holds the M7 gate
+at pbias. CAB shorts its noise at
+9.88 MHz, 0.05 pA/rtHz at ss
+(noise_breakdown)} 3040 440 0 0 0.15 0.15 {}
 T {WELL BIAS} 400 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RWT
 W=0.35
@@ -269,18 +289,16 @@ mult=1}
 C {lab_pin.sym} 1000 370 2 0 {name=l57 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 1000 430 2 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 400 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {wb at 0.85 vdd, 8 uA. The tail runs
-from 0.83 V to 1.52 V at 1.62 V, so
-the well is reverse biased by up to
-0.55 V at the bottom of the swing and
-forward biased by 0.15 V at most at
-the top, where the junction current
-is negligible} 640 440 0 0 0.15 0.15 {}
+T {wb at 0.85 vdd, 8 uA. The body
+effect lifts the tail at ff_hot_low,
+where the pair keeps 304 mV over the
+cycle, and the tail source keeps
+327 mV at ss_passive_low (drive_match)} 640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CWB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 2 0 {name=l60 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 1400 430 2 0 {name=l61 sig_type=std_logic lab=vdd}
-T {3.2 pF holds wb against the tail
-swing coupled through the pair's
+T {3.2 pF holds wb against the tail's
+ripple coupled through the pair's
 junctions} 1440 440 0 0 0.15 0.15 {}
 T {WIRE LOADS} 3200 -500 0 0 0.3 0.3 {}
 C {capa.sym} 3400 -200 0 0 {name=cwire_out
@@ -307,3 +325,30 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 4200 -230 2 0 {name=l42 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 4200 -170 2 0 {name=l43 sig_type=std_logic lab=vss}
 T {tail route} 4230 -160 0 0 0.15 0.15 {}
+T {MIRROR DEGENERATION} 1600 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 400 0 0 {name=R3
+W=7.16
+L=2.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1700 370 2 0 {name=l62 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1700 430 2 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 400 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R4
+W=7.16
+L=2.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2100 370 2 0 {name=l65 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 2100 430 2 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 400 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {171 ohm, 0.09 V at tt, scaled with
+the mirror. In drive_p at ss, M3, M4,
+R3 and R4 give 0.36, 0.46, 0.38 and
+0.48 pA/rtHz (noise_breakdown). 283
+ohm under 96 fingers cut that side's
+noise power by 30% but took drv's
+offset to -16 mV at ff_hot_low} 1740 440 0 0 0.15 0.15 {}
+T {matches R3} 2140 440 0 0 0.15 0.15 {}
