@@ -6,7 +6,7 @@ peak detector slope at 9.88 MHz
 * The two amplitudes are the TIA output at resonance for Rm of 41 and 37 kOhm,
 * so the slope is the one that the sensitivity sees. One detector takes both in
 * turn, since the bias cell feeds one.
-.param amplitude_low=0.122 amplitude_high=0.135
+.param amplitude_low=0.167 amplitude_high=0.185
 .param amplitude={amplitude_low} det_start=0.09
 .csparam amplitude_low={amplitude_low}
 .csparam amplitude_high={amplitude_high}

@@ -366,6 +366,24 @@ proc readout::static_balance {c0 delay {offset 0}} {
     return [measure::balance $trials 7]
 }
 
+# PHASORS AT RESONANCE
+# The Cm voltage and the TIA output's magnitude at 9.88 MHz per volt of the
+# sine's source, at an Rm and a code with done high.
+proc readout::phasors {c0 rm code} {
+    variable measure_frequency
+    set f $measure_frequency
+    set text [join [list [head "motional phasors at $rm ohm"] \
+        [fixture $c0 $f -rm $rm] [bits $code] "vclock clk 0 0" \
+        ".control" \
+        "ac lin 1 $f $f" \
+        "let cm_re = real(v(m1) - v(m2))" \
+        "let cm_im = imag(v(m1) - v(m2))" \
+        "let tia_mag = abs(v(xdut.tia_out))" \
+        "print cm_re cm_im tia_mag" \
+        ".endc"] \n]
+    return [measure::pick [simulate phasors_$rm $text] cm_re cm_im tia_mag]
+}
+
 # DETECTOR
 # det averaged over the last 20 periods of a 10 us run at 9.88 MHz at a code.
 # An AC run first gives the Cm voltage, the sine's phase then starts the
@@ -382,16 +400,7 @@ proc readout::detector {c0 rm code} {
     set window [expr {$stop - 20.0 / $f}]
 
     # STEADY STATE OF THE MOTIONAL BRANCH
-    set text [join [list [head "motional phasors at $rm ohm"] \
-        [fixture $c0 $f -rm $rm] [bits $code] "vclock clk 0 0" \
-        ".control" \
-        "ac lin 1 $f $f" \
-        "let cm_re = real(v(m1) - v(m2))" \
-        "let cm_im = imag(v(m1) - v(m2))" \
-        "let tia_mag = abs(v(xdut.tia_out))" \
-        "print cm_re cm_im tia_mag" \
-        ".endc"] \n]
-    lassign [measure::pick [simulate phasors_$rm $text] cm_re cm_im tia_mag] cm_re cm_im tia_mag
+    lassign [phasors $c0 $rm $code] cm_re cm_im tia_mag
     set current_re [expr {-$omega * $cm * $cm_im}]
     set current_im [expr {$omega * $cm * $cm_re}]
     lassign [measure::steady_start $current_re $current_im $cm_re $cm_im $amplitude] phase voltage

@@ -336,12 +336,18 @@ proc model::tia_parameters {c0 code external} {
     return $fit
 }
 
-# The block bench's slope and offset, then the model's own line at the same
-# amplitudes, which the block bench prints, to which they are matched. Ch and
-# Rb come from the netlist that the block bench simulates.
-proc model::peakdet_parameters {} {
+# The block bench's slope and offset at the two amplitudes given, then the
+# model's own line at the amplitudes that the block bench prints, to which
+# they are matched. Ch and Rb come from the netlist that the block bench
+# simulates.
+proc model::peakdet_parameters {low high} {
     set parts [measure_parts [detector_parts [readout::setting SIGNOFF_NETLIST]]]
-    set found [readout::simulate peakdet_block [readout::block_deck peakdet_gain]]
+    set deck [readout::block_deck peakdet_gain]
+    if {![regsub -line {^\.param amplitude_low=\S+ amplitude_high=\S+$} $deck \
+            ".param amplitude_low=$low amplitude_high=$high" deck]} {
+        error "bench/peakdet_gain.sp sets no amplitude_low and amplitude_high on one .param line"
+    }
+    set found [readout::simulate peakdet_block $deck]
     lassign [measure::pick $found gain offset_mv amplitude_low amplitude_high] slope offset_mv low high
     set own [run_peakdet [dict merge $parts {slope 1.0 offset 0.0}] $low $high]
     set fit [dict merge $parts [fit_peakdet $slope [expr {$offset_mv * 1e-3}] {*}$own $low $high]]
@@ -475,11 +481,18 @@ proc model::resonance {frequencies swept block} {
 }
 
 # ALL PARAMETERS AT THIS CORNER
+# The detector's line is taken at the TIA output's own amplitudes at
+# resonance for Rm of 41 and 37 kOhm at this corner, since it bends near its
+# floor and the TIA's gain moves with the corner.
 proc model::parameters {c0 code} {
     set parameters [drive_parameters $c0 $code]
     dict set parameters array [array_parameters $code]
     set array_capacitance [expr {[dict get $parameters array fixed] + 127 * [dict get $parameters array unit]}]
     dict set parameters tia [tia_parameters $c0 $code [expr {$c0 + $readout::pad + $array_capacitance}]]
-    dict set parameters peakdet [peakdet_parameters]
+    set amplitudes {}
+    foreach rm {41e3 37e3} {
+        lappend amplitudes [format %.4g [expr {$readout::amplitude * [lindex [readout::phasors $c0 $rm $code] 2]}]]
+    }
+    dict set parameters peakdet [peakdet_parameters {*}$amplitudes]
     return $parameters
 }

@@ -231,7 +231,7 @@ test card-parts {the model card carries Ch and Rb} -body {
 # PEAKDET_GAIN AMPLITUDES
 # peakdet_parameters with ngspice stood in for: each deck is kept under its
 # name and answered with the values given for it.
-proc stand_in_parameters {block} {
+proc stand_in_parameters {block {amplitudes {0.11 0.15}}} {
     set saved_env [array get ::env]
     set ::env(SIGNOFF_HEADER) /signoff/header.spice
     set ::env(SIGNOFF_NETLIST) [detector_file {}]
@@ -245,7 +245,7 @@ proc stand_in_parameters {block} {
             model_peakdet {low_level 0.085 high_level 0.117}] $name
     }
     set ::block_answer $block
-    set failed [catch {model::peakdet_parameters} result]
+    set failed [catch {model::peakdet_parameters {*}$amplitudes} result]
     rename readout::simulate {}
     rename real_simulate readout::simulate
     array set ::env $saved_env
@@ -267,6 +267,12 @@ test amplitudes-fit {the fit maps the model's line at those amplitudes onto the 
     list [near [dict get $fit slope] [expr {0.78 / 0.8}] 1e-9] \
          [near [dict get $fit offset] [expr {(-1.9e-3 + 3e-3) / 0.8}] 1e-9]
 } -result {1 1}
+
+test amplitudes-given {the block bench runs at the amplitudes given, in place of its own} -body {
+    stand_in_parameters {gain 0.78 offset_mv -1.9 amplitude_low 0.12 amplitude_high 0.16} {0.12 0.16}
+    set lines [lsearch -all -inline -regexp [split $::decks(peakdet_block) \n] {^\.param amplitude_low=}]
+    list $lines [llength [lsearch -all -regexp [split $::decks(peakdet_block) \n] {amplitude_low=0\.167}]]
+} -result {{{.param amplitude_low=0.12 amplitude_high=0.16}} 0}
 
 test amplitudes-missing {a block bench that prints no high amplitude is refused} -body {
     stand_in_parameters {gain 0.78 offset_mv -1.9 amplitude_low 0.11}
