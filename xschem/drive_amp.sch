@@ -45,7 +45,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {42 kOhm. With CF it filters the bias
 cell's noise off the tail and the
 output source: the bias cell adds
-0.26 pA/rtHz at the TIA input at ss
+0.16 pA/rtHz at the TIA input at ss
 (noise_breakdown)} 40 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CF model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 2 0 {name=l47 sig_type=std_logic lab=pbias}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 0 30 2 0 {name=l48 sig_type=std_logic lab=vdd}
 T {5.0 pF to vdd, holds pbias against
 the output swing coupled through
 the Cgd of M7 and keeps RF's share
-at 0.11 pA/rtHz at ss (noise_breakdown)} 40 40 0 0 0.15 0.15 {}
+at 0.12 pA/rtHz at ss (noise_breakdown)} 40 40 0 0 0.15 0.15 {}
 T {INPUT PAIR} 400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M5
 W=5
@@ -238,7 +238,7 @@ every corner and crossing (drive_loop)} 2640 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 2 0 {name=l36 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2600 30 2 0 {name=l37 sig_type=std_logic lab=out}
-T {5.0 pF, GBW 205 MHz at tt and 148 at
+T {5.0 pF, GBW 205 MHz at tt and 147 at
 ss_cold (drive_loop). 4.6 pF left
 62.9 deg at ss_passive_low, and the
 second harmonic on drv_n at ss_cold
@@ -259,16 +259,19 @@ sampling instant moved from -1.39 to
 -1.53 mV (drive_match)} 2640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 400 0 0 {name=RAB
 W=0.35
-L=500
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3000 370 2 0 {name=l51 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3000 370 2 0 {name=l51 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 3000 430 2 0 {name=l52 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2980 400 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {about 500 kOhm holds the M7 gate
-at pbias. CAB shorts its noise at
-9.88 MHz, 0.05 pA/rtHz at ss
+T {about 21 kOhm holds the M7 gate
+at ibias, where MB's diode takes
+CAB's charge: returned to pbias
+over RF, drv's phase took 2 us to
+settle (model bench, ss_cold).
+Its noise is 0.08 pA/rtHz at ss
 (noise_breakdown)} 3040 440 0 0 0.15 0.15 {}
 T {WELL BIAS} 400 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RWT
