@@ -197,7 +197,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6
 W=5
 L=0.25
 nf=1
-mult=21
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -211,13 +211,16 @@ C {lab_pin.sym} 1820 -30 2 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 30 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l31 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1820 0 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {lvt, 21 fingers of 5/0.25 um put x1
-within 27 mV of d1 at every corner
-and crossing, so drv's offset stays
-within 6.3 mV, where 22 fingers left
-7.2 mV at ff_hot_low. Vdsat is 0.14 V
-there (drive_loop circuit at its
-operating point)} 1860 40 0 0 0.15 0.15 {}
+T {lvt, 32 fingers of 5/0.25 um, so its
+gm comes near M7's and the two halves
+cancel most of their second harmonic.
+At ff_hot_low with 6.0 pF the sampled
+harmonic fell from -2.22 mV with 21
+fingers to -0.66 mV (drive_match). x1
+then sits up to 62 mV under d1, and drv
+14 mV under vcm at ff_hot_low (the
+drive_match circuit at its operating
+point)} 1860 40 0 0 0.15 0.15 {}
 T {COMPENSATION} 2400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -200 0 0 {name=RZ
 W=2.0
@@ -233,7 +236,7 @@ in the left half plane near the loop
 crossing. In a trial with a 1500 um
 pair, 460 ohm moved the crossing up
 and left 56.5 deg at ff, 330 ohm 71.6.
-Both drivers keep 66.6 deg or more at
+Both drivers keep 69.0 deg or more at
 every corner and crossing (drive_loop)} 2640 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 2 0 {name=l36 sig_type=std_logic lab=nz}
@@ -254,9 +257,8 @@ of x1's swing and its signal current
 comes near that of M6. At ss_cold with
 6.0 pF the second harmonic on drv_n
 fell from 0.278 mV with 9.8 pF to
-0.258 mV, and at ff_hot_low the
-sampling instant moved from -1.39 to
--1.53 mV (drive_match)} 2640 440 0 0 0.15 0.15 {}
+0.258 mV (drive_match, M6 of 21
+fingers)} 2640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 400 0 0 {name=RAB
 W=0.35
 L=20
@@ -294,9 +296,9 @@ C {lab_pin.sym} 1000 430 2 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 400 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {wb at 0.85 vdd, 8 uA. The body
 effect lifts the tail at ff_hot_low,
-where the pair keeps 304 mV over the
+where the pair keeps 302 mV over the
 cycle, and the tail source keeps
-327 mV at ss_passive_low (drive_match)} 640 440 0 0 0.15 0.15 {}
+329 mV at ss_passive_low (drive_match)} 640 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CWB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 2 0 {name=l60 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 1400 430 2 0 {name=l61 sig_type=std_logic lab=vdd}

@@ -10,3 +10,5 @@ Fix: CAB is larger, so that M7 follows x1 nearly in full.
 - In the present cell 12.8 pF takes drv_n from 0.278 to 0.258 mV there. It turns the TIA's second harmonic at the sampling instant from -1.39 to -1.53 mV at ff_hot_low (drive_match).
 
 Status: drv reads 0.21 mV and drv_n 0.26 mV at most at every corner, ff_hot_low and the crossings, and the sampling instant -1.53 mV at most (drive_match, schematic). The ff_passive_high crossing also runs ff_hot_low's 1.62 V and 85 C on its high passives, where drv_n reads 0.29 mV.
+
+Later, with the capacitive TIA, the sampled harmonic at ff, 1.62 V, 85 C missed its 2 mV bound at 6.0 pF (failure note "Second harmonic at ff, 1.62 V, 85 C"), and M6 was widened to 32 fingers. drv and drv_n then read up to 0.25 and 0.32 mV at ss_cold, but their sum samples at most 1.0 mV at every corner and crossing (drive_match).
