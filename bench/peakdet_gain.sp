@@ -31,6 +31,11 @@ rin in_source in 100
 
 .ic v(det)={vdd/2 + det_start}
 
+* The idle drivers and TIA make each step slow, so this deck runs at reltol
+* 1e-3: at tt the slope moved by 0.02% and the offset by 0.03 mV against 1e-4,
+* in 45% of the CPU time.
+.options reltol=1e-3
+
 .control
 save v(det) v(vdd)
 
