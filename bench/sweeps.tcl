@@ -344,8 +344,21 @@ proc corner_label {run} {
     return "$corner, [join $parts {, }]"
 }
 
-# Rows are the figures named in order; each column is one run.
-proc figures_table {handle results rows unit digits} {
+# One column for each run that printed figures, as {label figures}, and the
+# Closes a plan's document and fails when a run did.
+proc finish {handle failures} {
+    global plan
+    close $handle
+    puts "wrote doc/$plan.md"
+    if {[llength $failures] > 0} {
+        puts stderr "[llength $failures] runs failed: [join $failures {; }]"
+        exit 1
+    }
+    exit 0
+}
+
+# runs that printed none.
+proc result_columns {results} {
     set columns {}
     set failures {}
     foreach result $results {
@@ -357,6 +370,12 @@ proc figures_table {handle results rows unit digits} {
         }
         lappend columns [list [corner_label [list $bench $corner $at]] $found]
     }
+    return [list $columns $failures]
+}
+
+# Rows are the figures named in order; each column is one run.
+proc figures_table {handle results rows unit digits} {
+    lassign [result_columns $results] columns failures
     puts $handle "| | [join [lmap column $columns {lindex $column 0}] { | }] |"
     puts $handle "|---|[string repeat ---| [llength $columns]]"
     foreach {name label} $rows {
@@ -378,17 +397,7 @@ proc figures_table {handle results rows unit digits} {
 # Blocks in signal order, each followed by its groups, then the total; the
 # flicker of each group is a column of its own.
 proc noise_table {handle results} {
-    set columns {}
-    set failures {}
-    foreach result $results {
-        lassign $result bench corner at failed text
-        set found [expr {$failed ? {} : [bench_figures [list $bench $corner $at]]}]
-        if {[dict size $found] == 0} {
-            lappend failures [string trim "$bench $corner [join $at { }]"]
-            continue
-        }
-        lappend columns [list [corner_label [list $bench $corner $at]] $found]
-    }
+    lassign [result_columns $results] columns failures
     set labels [lmap column $columns {lindex $column 0}]
     puts $handle "| Block or group | [join [lmap label $labels {set label "$label (pA/rtHz)"}] { | }] | [join [lmap label $labels {set label "flicker at $label"}] { | }] |"
     puts $handle "|---|[string repeat ---| [expr {2 * [llength $columns]}]]"
@@ -475,25 +484,13 @@ row's figure.\n"
             puts $handle "- $failure"
         }
     }
-    close $handle
-    puts "wrote doc/$plan.md"
-    if {[llength $failures] > 0} {
-        puts stderr "[llength $failures] runs failed: [join $failures {; }]"
-        exit 1
-    }
-    exit 0
+    finish $handle $failures
 }
 
 # The margins plan writes its own tables and fails when a run did.
 if {$plan eq "margins"} {
     set failures [margins_table $handle $results $when $commit]
-    close $handle
-    puts "wrote doc/$plan.md"
-    if {[llength $failures] > 0} {
-        puts stderr "[llength $failures] runs failed: [join $failures {; }]"
-        exit 1
-    }
-    exit 0
+    finish $handle $failures
 }
 
 puts $handle "# [dict get $titles $plan]\n"

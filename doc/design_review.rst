@@ -550,13 +550,14 @@ Review of the plan for the stretch rows
 
 The runs of the signed-off design showed four cases (R20 and R27 to R29)
 that the plan for the two stretch rows and the open crossing had to answer.
-That plan was then reviewed twice from the specification and the plan alone,
-by arithmetic and small ngspice decks of the reviewers' own: BR11 to BR19 on
-its first form, which returned drive_p's divider and R1 to drv_n and kept a
-resistive TIA of 27 kOhm, and BR20 to BR26 on its second, in which both
-drivers inverted a differential sine. Each finding changed the plan before
-the blocks were redesigned. Figures under "Covered by" come from the CI run
-named in the README unless a row names another run.
+That plan was then worked through twice from the specification and the plan
+alone, with arithmetic and small ngspice decks: BR11 to BR19 on its first
+form, which returned drive_p's divider and R1 to drv_n and kept a resistive
+TIA of 27 kOhm, and BR20 to BR26 on its second, in which both drivers
+inverted a differential sine. Those findings led to the third form that was
+built, in which the host's sine_n is only the return of drive_p's divider and
+R1. Figures under "Covered by" come from the CI run named in the README
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -578,17 +579,25 @@ named in the README unless a row names another run.
        and R1 return to it. drv follows sine whatever sine_n does, and the
        pair's inputs sit near vcm (failure note "drive_p's input common mode
        and the single sine pin").
-     - COVER_R20
+     - Rows harmonic_sample_3p0 and _6p0, +0.31 and -0.71 mV at worst; at
+       ss with res and cap low +0.44 and +0.99 mV (make crossings,
+       doc/crossings.md). drive_p's tail keeps 351 mV at ss_cold
+       (drive_match at the crossings). Rows residual_sine_n_absent,
+       residual_sine_n_skewed and inphase_sine_n_skewed.
    * - R27
-     - An offset v at the comparator costs 1/(|Zt(5 MHz)| w Vpin) per volt of
-       residual: 4.3 fF/mV at tt and 4.8 at ff with |Zt(5 MHz)| of 14.2 and
+     - An offset v at the comparator costs 1/(``|Zt(5 MHz)|`` w Vpin) per volt of
+       residual: 4.3 fF/mV at tt and 4.8 at ff with ``|Zt(5 MHz)|`` of 14.2 and
        13.4 kOhm. The offset row's 10 mV bound alone took 48 fF at ff, and
        the stretch row missed at 1 of 24 points (67.3 fF).
      - medium
      - Cf sets the TIA's gain at 5 and 9.88 MHz (Rf 215 kOhm, Cf 0.85 pF), so
-       |Zt(5 MHz)| is 30 to 41 kOhm (tia at the four corners and the
+       ``|Zt(5 MHz)|`` is 30 to 41 kOhm (tia at the four corners and the
        crossings, schematic).
-     - COVER_R27
+     - Rows residual and residual_stretch, 49.9 fF at worst over the 24
+       points (ss_cold, 3.0 pF); rows residual_fast_hot_low and
+       residual_stretch_fast_hot_low, 30.4 fF. The offset costs 1.89 to
+       2.44 fF/mV over the corners (offset_cost in make margins,
+       doc/margins.md).
    * - R28
      - The input noise at ss with the pads was 6.17 pA/rtHz: TIA 4.38 (its
        nMOS mirror 3.56, of which flicker 2.27; its pair 2.31; Rf 0.96),
@@ -597,8 +606,12 @@ named in the README unless a row names another run.
        row is 4.
      - medium
      - The TIA's load is an lvt mirror over res_high_po degeneration under a
-       2000/0.5 um pair on a 2.68 mA tail; COVER_R28_FIX
-     - COVER_R28
+       2000/0.5 um pair on a 2.68 mA tail. The drivers take 2100 um pairs on
+       1.07 mA tails over degenerated mirrors, and their networks are 584
+       ohm (drive_p) and 588 and 636 ohm (drive_n).
+     - Rows noise and noise_stretch, 2.93 pA/rtHz at tt and 3.56 at ss;
+       make noise (doc/noise.md) gives the groups, and the README sets them
+       beside the breakdown before the change.
    * - R29
      - The TIA's note on M3 said that a gm well under the pair's kept the
        mirror's noise low, while M3 and M4 were the largest source of the
@@ -607,3 +620,211 @@ named in the README unless a row names another run.
      - The load is redesigned and every note in the TIA restates a figure of
        its run (noise_breakdown at tt and ss).
      - make noise (doc/noise.md).
+   * - BR11
+     - The first plan sized drive_amp's mirror for a gate near 1.0 V at
+       ss_cold, but the gate sits highest at ff_hot_low, where the lvt pair's
+       source falls to 1.11 V. The pair kept 85 mV from source to drain there
+       and gm/gds of 1.0, so neither driver had first-stage gain.
+     - high
+     - The mirror is 60 fingers of 6/1 um lvt over 171 ohm of res_high_po
+       degeneration, which keeps its gate low at every corner, and its noise
+       comes down by the degeneration instead of a long gate.
+     - drive_match's pair headroom, 303 mV for drive_p at ff_hot_low (make
+       crossings); rows drive_lag_match_fast_hot_low,
+       drive_gain_match_fast_hot_low and both compression rows there.
+   * - BR12
+     - A larger Rf raises the sampled second harmonic with ``|Zt(9.88 MHz)|``:
+       from 1.65 mV to 2.5 to 2.9 mV at the four corners, and to 5.8 to 6.5
+       mV at ss with res and cap low.
+     - high
+     - The feedback is mostly capacitive (BR20), and sine_n keeps drive_p's
+       pair still, which removes its common-mode harmonic.
+     - Rows harmonic_sample_3p0 and _6p0, -0.71 mV at worst (ss, 6.0 pF);
+       +0.44 and +0.99 mV at ss with res and cap low (make crossings).
+   * - BR13
+     - The headroom fault of BR11 in the TIA left a systematic output offset
+       of 1.05 to 3.70 mV over the corners in a replica, which no single
+       ratio of M5 to M6 removes.
+     - medium
+     - A replica cascode (M8) holds the output device's current to the
+       mirror's, and the TIA's load is an lvt mirror over degeneration with
+       its gate low at ff_hot_low.
+     - The tia bench prints out_offset_mv, within 0.09 mV at the four
+       corners and 0.20 mV at the crossings (make crossings). Rows offset and
+       offset_corners, 5.75 mV at 3 sigma at worst.
+   * - BR14
+     - The offset cost was scaled by ``|Zt|`` alone, while the loaded pin gives
+       about 12% less amplitude, so every cost read 1.12 to 1.15 times low.
+     - medium
+     - The cost is measured, not scaled: the offset_cost bench runs the
+       readout with the bench's 50 ohm sources and the residual bench adds the
+       offset row's bound at vref as before.
+     - offset_cost at the four corners and at ff, 1.62 V, 85 C (make margins,
+       doc/margins.md), 1.89 to 2.44 fF/mV, or 18.9 to 24.4 fF for the
+       10 mV bound.
+   * - BR15
+     - With a 215 ohm pin behind the bench's 50 ohm, the pin saw 0.41 V, 19%
+       under the specification's 0.5 V drive.
+     - medium
+     - The networks rose to 584 ohm (drive_p) and 588 and 636 ohm (drive_n).
+       The README and the datasheet give each pin's impedance and the host
+       amplitude needed for 0.5 V at the pin.
+     - sine_input at the four corners (make margins, doc/margins.md), 255
+       to 336 ohm, so 418 to 435 mV at the pins behind 50 ohm.
+   * - BR16
+     - With drive_p's return on drv_n, drive_n had to sink up to 3.9 mA at
+       ss_cold, beyond an output device at the mirror's current density.
+     - medium
+     - drv_n no longer carries drive_p's return, since the host supplies
+       sine_n. drive_n keeps its class-AB stage at 0.95 mA at rest.
+     - Rows drive_n_compression, 0.040% at worst, and
+       drive_n_compression_fast_hot_low, 0.054%.
+   * - BR17
+     - The compensation was set at ss alone, while a replica left 55.4 deg at
+       ss with res and cap low and 65.5 deg at ss_cold.
+     - medium
+     - The TIA's Miller capacitor (3.2 pF) and zero resistor (3.5 kOhm) were
+       set with tia_loop at every corner and crossing.
+     - Row tia_pm, 95.5 deg at worst; 97.2 deg at ss with res and cap low
+       (make crossings).
+   * - BR18
+     - drive_n's lead capacitor across R1 was not scaled when R1 fell, so
+       its lead at 9.88 MHz would halve.
+     - low
+     - Retuned with the networks: 1.11 pF across R1 and 0.97 pF across R2.
+     - Rows drive_lag_match (0.076 deg), inphase (1.32 uS) and
+       cal_mismatch_conductance (-3.85 uS).
+   * - BR19
+     - The noise budget was optimistic: raising the pair current 1.47 times
+       raised gm only 1.39 times, and the total came to about 3.8 pA/rtHz.
+     - low
+     - Wider pairs as well as more current (2100 um in the drivers, 2000 um
+       in the TIA), and degenerated mirrors.
+     - Rows noise and noise_stretch, 3.56 pA/rtHz at ss; make noise.
+   * - BR20
+     - The rule that the sampled harmonic vanishes when the TIA's lag at 10
+       MHz is twice its lag at 5 MHz holds only for a harmonic made outside
+       the loop. The drivers make theirs inside their loops, and a one-pole
+       driver model sampled 1.00 of it with 27 kOhm and 0.65 pF.
+     - high
+     - Cf sets the TIA's gain at both frequencies (Rf 215 kOhm, Cf 0.85 pF),
+       which samples the drivers' harmonic near its zero.
+     - Rows harmonic_sample_3p0 and _6p0 at the four corners, and at the
+       crossings (make crossings).
+   * - BR21
+     - With both drivers fed from two host phases, the host's 0.25 deg from
+       antiphase and the drivers' 0.75 deg of lag match added to 6.5 uS at
+       6.0 pF against the 5 uS row.
+     - medium
+     - drv follows the sine whatever sine_n does, so the host's phase error
+       between its two outputs does not reach the balance.
+     - Row inphase_sine_n_skewed, 1.19 uS with sine_n 10 deg from antiphase
+       (ss_cold, 6.0 pF), against 1.32 uS at the same corner with an exact
+       inverse (row inphase).
+   * - BR22
+     - Two independently made phases carry harmonics and noise of the same
+       sign, which add after drive_p's inversion: 6.8 mV of 10 MHz at the
+       TIA output for -60 dBc per phase at 6.0 pF.
+     - medium
+     - sine_n enters both of drive_p's inputs alike and reaches neither
+       output at gain, and the one sine feeds both drivers, so its harmonics
+       and noise cancel at balance as before.
+     - Rows residual_sine_n_absent and residual_sine_n_skewed (48.6 and
+       24.4 fF). Not run: a harmonic on sine_n alone. The noise rows take the
+       host's two 50 ohm sources as noiseless.
+   * - BR23
+     - The residual budget left out the search's quantisation, up to 0.73
+       of a step below the balance, which put the worst case near 64 fF.
+     - medium
+     - The capacitive TIA halves the offset cost, which leaves the
+       quantisation room under 60 fF with the centring cell as it is.
+     - Rows residual and residual_stretch, 49.9 fF at worst; make centring
+       (doc/centring.md).
+   * - BR24
+     - The drivers' noise targets did not fit the networks, pair currents
+       and power that the pin, harmonic and power figures assumed.
+     - medium
+     - One budget: networks of 584 and 588/636 ohm, 1.07 mA tails and 0.95
+       mA in each class-AB stage.
+     - Rows noise (3.56 pA/rtHz at ss), power (13.71 mW at tt) and the
+       harmonic rows; make noise and make power (doc/noise.md, doc/power.md).
+   * - BR25
+     - Nothing required sine_n to run before rst_n release, and with both
+       drivers on the two phases a late sine_n ended the search at a wrong
+       code (1.02 pF at tt with 6.0 pF).
+     - low
+     - The search no longer rests on sine_n. The README's host interface
+       requires both phases to run before rst_n release and sine_n never to
+       float. No flag was added to sar_cal.
+     - Row residual_sine_n_absent, 48.6 fF with sine_n held at vcm (tt,
+       6.0 pF). Not run: a floating sine_n.
+   * - BR26
+     - The two pins load the host differently, so equal host outputs gave a
+       1.4% amplitude ratio at the pins, and the plan did not say where its
+       limits applied.
+     - low
+     - Limits are given at the host's open-circuit outputs behind 50 ohm,
+       and drv's amplitude no longer depends on sine_n's.
+     - sine_input (make margins, doc/margins.md) prints both pins; row
+       residual_sine_n_skewed runs sine_n at 0.9 of the sine's amplitude.
+
+The third form, as built, was then worked through once more from the
+specification and the plan alone (BR27 to BR30), with small
+decks of the kit's pMOS and of behavioural amplifiers. No circuit of the project
+was simulated in that pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR27
+     - The specification's bench supplies one sine. A host built to it holds
+       sine_n at vcm or leaves it open. At vcm, drive_p's pair follows half
+       the sine, and a 2100 um pair at ss_cold keeps 96 to 185 mV across its
+       tail at the sine's peak (L of 0.5 and 0.35 um, a DC
+       sweep). Left open, sine_n follows the sine and the pair's source
+       would have to rise above vdd.
+     - medium
+     - sine_n is a required input. The README's host interface and the
+       datasheet's pin table say so, and record it as a departure from the
+       specification's bench. The host must never leave it floating.
+     - Rows residual_sine_n_absent (48.6 fF, tt, 6.0 pF) and one run of the
+       residual bench at ss_cold with sine_n at vcm, 31.3 fF and 4.82 uS
+       of in-phase conductance against the 5 uS row (signoff sim residual
+       at 6.0 pF with host_ratio 0). Not run: the harmonic and compression
+       rows with sine_n at vcm, and a floating sine_n.
+   * - BR28
+     - The host's second harmonic at 10 MHz passes the motional branch
+       uncancelled during calibration. About 0.22 mV reaches the TIA output
+       at ss for each mV at the pin, so -44 dBc at the worst phase would take
+       the 2 mV row over with the drivers' -1.36 mV of that time.
+     - low
+     - The host interface limits the sine's second harmonic to -55 dBc
+       during calibration.
+     - The README's host interface. Not run: a harmonic on the bench's sine.
+   * - BR29
+     - The benches drive 0.5 V peak behind 50 ohm, so the resonator sees
+       0.42 to 0.44 V, and the drivers' second harmonic grows with the
+       square of the amplitude, by about 1.35 times at 0.5 V at the pin.
+     - low
+     - The convention stands and is stated in the README and the datasheet
+       with the host amplitude needed for 0.5 V at each pin. After BR30's
+       fix the sampled harmonic is within 1.0 mV at every corner and
+       crossing, about 1.35 mV at 0.5 V at the pin (an estimate).
+     - sine_input (make margins, doc/margins.md). Not run: the harmonic
+       rows with 0.5 V at the pin.
+   * - BR30
+     - The plan gave no figure at the passive crossings. `make crossings`
+       then read the harmonic at ss with res and cap low within the 2 mV
+       rows, but -2.22 mV at ff_hot_low with 6.0 pF.
+     - low
+     - drive_amp's output nMOS widened from 21 to 32 fingers (failure note
+       "Second harmonic at ff, 1.62 V, 85 C"), and the case is kept as two
+       project rows.
+     - Rows harmonic_sample_3p0_fast_hot_low and _6p0_fast_hot_low; make
+       crossings (doc/crossings.md), every row held at the three crossings.

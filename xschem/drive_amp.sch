@@ -191,7 +191,7 @@ T {output pMOS, 128 fingers, 43 x MB,
 at ss_cold. CAB drives its gate from
 x1, so it pushes while M6 pulls. Cut
 from 1.18 mA to pay for the tail, so
-each driver draws 3.73 mW at tt
+each driver draws 3.72 mW at tt
 (power_blocks)} 1860 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6
 W=5

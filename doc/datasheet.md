@@ -19,13 +19,13 @@ bonny-null reads a Butterworth-Van Dyke resonator for an implantable biochemical
 
 ## Features
 
-- C0 from 3.0 to 6.0 pF cancelled at start-up to within 68 fF at the four corners with the comparator and TIA offset bound, 0.2 fF typical, and 77 fF at ff, 1.62 V and 85 C. The C0 range clears both ends by at least 2.3% at every corner, whether or not the MIMs' own overlap is counted.
+- C0 from 3.0 to 6.0 pF cancelled at start-up to within 50 fF at the four corners with the comparator and TIA offset bound, 15.5 fF typical, and 30 fF at ff, 1.62 V and 85 C. The C0 range clears both ends by at least 2.2% at every corner, whether or not the MIMs' own overlap is counted.
 - Seven-bit binary array of cap_mim_m3_1 units on a common centroid, with a centring cell that halves the quantisation error.
 - Calibration done 23 clocks (4.6 us) after reset release, 26 when the search ends at code 0.
-- Sensitivity of 2.50 mV/kOhm or more at det over Rm of 37 to 41 kOhm at 9.88 MHz.
-- Input current noise of 6.2 pA/rtHz or less at 9.88 MHz.
-- 12.7 mW while measuring.
-- A Verilog-A model for system work, within 3.1% of the transistors at det.
+- Sensitivity of 2.89 mV/kOhm or more at det over Rm of 37 to 41 kOhm at 9.88 MHz.
+- Input current noise of 3.6 pA/rtHz or less at 9.88 MHz.
+- 13.7 mW while measuring.
+- A Verilog-A model for system work, within 3.2% of the transistors at det.
 
 ## Operating conditions
 
@@ -37,14 +37,17 @@ bonny-null reads a Butterworth-Van Dyke resonator for an implantable biochemical
 | Rm | 37 | 39 | 41 | kOhm |
 | Sine frequency, calibration | | 5 | | MHz |
 | Sine frequency, measurement (series resonance) | | 9.88 | | MHz |
-| Sine amplitude, at a 50 ohm source | | 0.50 | | V peak |
-| Sine amplitude, at the pin | 0.454 | | 0.464 | V peak |
+| Sine and sine_n amplitude, at a 50 ohm source | | 0.50 | | V peak |
+| Sine and sine_n amplitude, at the pin | 0.418 | | 0.435 | V peak |
+| sine_n amplitude against the sine's | 0.9 | 1.0 | | |
+| sine_n phase from antiphase | -10 | 0 | +10 | deg |
+| Sine second harmonic during calibration | | | -55 | dBc |
 | Comparator clock | | 5 | | MHz |
 | Comparator clock delay error | -5 | | +5 | ns |
 | vcm source (host) | | vdd/2 through 200 ohm, 10 nF to ground | | |
 | Pad and ESD capacitance on drv and sense | | 2 | | pF |
 
-The benches set 0.5 V peak on a 50 ohm source, so the sine pin sees 454 to 464 mV peak, and every figure below that grows with the drive is taken at that level. No bench has run with 0.5 V peak at the pin itself, for which the host would supply up to 551 mV peak behind 50 ohm and 1.02 mA peak would flow into the pin (doc/margins.md).
+The benches set 0.5 V peak on each 50 ohm source, so the sine and sine_n pins see 418 to 435 mV peak, and every figure below that grows with the drive is taken at that level. No bench has run with 0.5 V peak at the pins themselves, for which the host would supply up to 598 mV peak behind 50 ohm and 1.96 mA peak would flow into each pin (doc/margins.md). Both phases must run before rst_n is released, and sine_n must never float. The sine's second-harmonic limit comes from arithmetic and was not run.
 
 ## Pins
 
@@ -53,7 +56,8 @@ The benches set 0.5 V peak on a 50 ohm source, so the sine pin sees 454 to 464 m
 | vdd, vss | supply | 1.8 V supply and ground |
 | vcm | input | mid-supply reference from the host, vdd/2 |
 | vref | input | comparator reference, tied to vcm by the host; decoupled on chip by 3.2 pF |
-| sine | input | drive sine, 5 MHz during calibration and 9.88 MHz while measuring; 491 to 641 ohm, resistive |
+| sine | input | drive sine, 5 MHz during calibration and 9.88 MHz while measuring; 257 to 336 ohm, resistive |
+| sine_n | input | the sine's inverse, required; it returns drive_p's divider and R1 and keeps drive_p's input pair near vcm, but drv follows sine alone; 255 to 335 ohm, resistive. The specification's bench names one sine, so this pin departs from its interface |
 | drv | output | in-phase drive to the resonator's first terminal |
 | sense | input | TIA input, the resonator's second terminal |
 | clk | input | comparator clock, 5 MHz, rising edge at the sine's rising zero crossing plus the clock delay |
@@ -70,58 +74,61 @@ Worst values over the four corners of the specification (tt at 1.8 V and 27 C; s
 
 | Parameter | Conditions | Limit | Worst | Source | Run |
 |---|---|---|---|---|---|
-| Residual C0 after calibration | tt, 4.15 pF, no offset | 150 fF max | 0.23 fF | extracted | CI run |
-| Residual C0 after calibration | every corner, 3.0, 4.15 and 6.0 pF, 10 mV offset at each sign | 150 fF max | 67.3 fF | extracted | CI run |
-| Residual C0, stretch | same | 60 fF max | 67.3 fF (1 of 24 over) | extracted | CI run |
-| Residual C0 at ff, 1.62 V, 85 C | 4.15 and 6.0 pF, 10 mV offset | 150 fF max | 76.7 fF | extracted | CI run |
-| In-phase conductance left after calibration | every corner and C0 | 5 uS max | 2.32 uS | extracted | CI run |
+| Residual C0 after calibration | tt, 4.15 pF, no offset | 150 fF max | 15.5 fF | extracted | CI run |
+| Residual C0 after calibration | every corner, 3.0, 4.15 and 6.0 pF, 10 mV offset at each sign | 150 fF max | 49.9 fF | extracted | CI run |
+| Residual C0, stretch | same | 60 fF max | 49.9 fF | extracted | CI run |
+| Residual C0 at ff, 1.62 V, 85 C | 4.15 and 6.0 pF, 10 mV offset | 150 fF max (60 stretch) | 30.4 fF | extracted | CI run |
+| Residual C0 with sine_n held at vcm | tt, 6.0 pF, 10 mV offset | 150 fF max | 48.6 fF | extracted | CI run |
+| Residual C0 with sine_n at 0.9 and 10 deg from antiphase | ss_cold, 6.0 pF, 10 mV offset | 150 fF max | 24.4 fF | extracted | CI run |
+| In-phase conductance left after calibration | every corner and C0 | 5 uS max | 1.32 uS | extracted | CI run |
 | Clocks from reset release to done | every corner and C0 | 64 max | 26 | extracted | CI run |
-| Comparator and TIA offset, 3 sigma | tt, 30 samples | 10 mV max | 6.2 mV | extracted | CI run |
-| Sensitivity at det | Rm 37 to 41 kOhm, 9.88 MHz | 1.8 mV/kOhm min | 2.50 mV/kOhm | extracted | CI run |
-| TIA transimpedance | 9.88 MHz, C0 6.0 pF | 7.5 kOhm min | 11.2 kOhm | extracted | CI run |
-| TIA phase margin | C0 6.0 pF | 55 deg min | 87.9 deg | extracted | CI run |
-| Input current noise | 9.88 MHz, C0 4.15 pF at its calibrated code, drivers included, tt and ss | 8 pA/rtHz max | 6.17 pA/rtHz | extracted, .noise | CI run |
-| Drive amplifier phase margin | drive_p, drive_n | 55 deg min | 63.7 deg | extracted | CI run |
-| Peak detector phase margin | | 45 deg min | 80.7 deg | schematic | CI run |
+| Comparator and TIA offset, 3 sigma | tt, 30 samples | 10 mV max | 5.57 mV | extracted | CI run |
+| Sensitivity at det | Rm 37 to 41 kOhm, 9.88 MHz | 1.8 mV/kOhm min | 2.89 mV/kOhm | extracted | CI run |
+| TIA transimpedance | 9.88 MHz, C0 6.0 pF | 7.5 kOhm min | 13.4 kOhm | extracted | CI run |
+| TIA phase margin | C0 6.0 pF | 55 deg min | 95.5 deg | extracted | CI run |
+| Input current noise | 9.88 MHz, C0 4.15 pF at its calibrated code, drivers included, tt and ss | 8 pA/rtHz max (4 stretch) | 3.56 pA/rtHz | extracted, .noise | CI run |
+| Drive amplifier phase margin | drive_p, drive_n | 55 deg min | 70.6 deg | extracted | CI run |
+| Second harmonic of the TIA output at the sampling instant | every corner and ff at 1.62 V and 85 C, 3.0 and 6.0 pF | 2 mV max | 0.71 mV | extracted | CI run |
+| Peak detector phase margin | | 45 deg min | 80.8 deg | schematic | CI run |
 | Bias current after the supply ramp | | 5 uA min | 17.1 uA | schematic | CI run |
 | Bias start-up time from 90% of the supply | | 10 us max | -0.36 us | schematic | CI run |
-| Power while measuring | tt | 18 mW max | 12.7 mW | extracted | CI run |
+| Power while measuring | tt | 18 mW max | 13.7 mW | extracted | CI run |
 | Array step error | 128 codes | 10 fF max | 1.78 fF | extracted | CI run |
-| C0 range beyond 3.0 and 6.0 pF | code 0 and 127 through both drivers, 5 MHz, every corner and ff at 1.62 V and 85 C, with and without the MIMs' own overlap | 1% min | 2.36% | extracted | CI run |
-| Model det against transistors | 9.88 MHz, Rm 39 kOhm, calibrated code, C0 4.15 pF | 5% max | 3.07% | model and extracted | CI run |
-| Model series resonance | 8 to 12 MHz sweep, calibrated code | 9.830 to 9.928 MHz | 9.8750 MHz | model | CI run |
-| Model quality factor | same, on the detector's input amplitude | 34.3 to 63.7 | 48.7 | model | CI run |
+| C0 range beyond 3.0 and 6.0 pF | code 0 and 127 through both drivers, 5 MHz, every corner and ff at 1.62 V and 85 C, with and without the MIMs' own overlap | 1% min | 2.28% | extracted | CI run |
+| Model det against transistors | 9.88 MHz, Rm 39 kOhm, calibrated code, C0 4.15 pF | 5% max | 3.20% | model and extracted | CI run |
+| Model series resonance | 8 to 12 MHz sweep, calibrated code | 9.830 to 9.928 MHz | 9.8712 MHz | model | CI run |
+| Model quality factor | same, on the detector's input amplitude | 34.3 to 63.7 | 48.5 | model | CI run |
 | Logic routing violations | stock OpenROAD flow, sky130hd | 0 | 0 | routed logic | CI run |
 | Logic setup slack | slow and fast, 5% derate | 0 ns min | 19.37 ns | routed logic | CI run |
 | Logic hold slack | slow and fast, 5% derate | 0 ns min | 0.197 ns | routed logic | CI run |
 
-The noise figure is an estimate from .noise on the linear circuit, since ngspice has no periodic noise analysis. The two stretch rows (residual at 60 fF, noise at 4 pA/rtHz) are printed and gate nothing, and both are missed. At ss with res and cap low (1.62 V, 0 C), outside the four corners, the second harmonic at the comparator's sampling instant reads up to 3.81 mV against the project's own 2 mV bound, while the calibrations there still end on the linear balance (doc/crossings.md).
+The noise figure is an estimate from .noise on the linear circuit, since ngspice has no periodic noise analysis. Both stretch rows (residual at 60 fF, noise at 4 pA/rtHz) are met; they are printed and gate nothing. Every row also holds at the three range crossings outside the four corners (doc/crossings.md). At ff the power reaches 18.3 mW, over the 18 mW that the specification sets at the typical corner alone.
 
 ## Calibration sequence
 
 1. Power up with rst_n low. The bias settles before the supply reaches 90%.
-2. Drive the sine at 5 MHz and tie vref to vcm. Clock the comparator at 5 MHz, each rising edge at the sine's rising zero crossing plus the clock delay: drive_p's lag to drv, the TIA's lag beyond its inversion and the comparator filter's lag, each at 5 MHz (about 24 ns at tt and 30 ns at ss_cold). With the clock 5 ns early or late at tt and ss_cold and every C0 the code moves at most to the neighbour that the linear balance moves to, and 10 ns at 4.15 pF moves no code (doc/margins.md).
+2. Drive the sine at 5 MHz and tie vref to vcm. Clock the comparator at 5 MHz, each rising edge at the sine's rising zero crossing plus the clock delay: drive_p's lag to drv, the TIA's lag beyond its inversion and the comparator filter's lag, each at 5 MHz (about 56 ns at tt and 60 ns at ss_cold, most of it the TIA's lag, since Cf sets its gain). With the clock 5 ns early or late at tt and ss_cold and every C0, or 10 ns at 4.15 pF, no code changed (doc/margins.md).
 3. Release rst_n. sar_cal starts from code 1000000 and takes three clocks a bit: the code changes on a falling edge, the comparator decides on the rising edge two and a half clocks later, and cmp is registered on the next falling edge.
 4. done rises 23 clocks after release (26 when the search ends at code 0) and switches the centring cell in. Check sat: a set sat means that C0 lies outside the array's range.
-5. Move the sine to 9.88 MHz. The resonator rings up with a 1.6 us time constant and the detector bleeds with about 2 us, so det settles within about 10 us. It falls by 2.50 mV or more for each kOhm that Rm rises.
+5. Move the sine to 9.88 MHz. The resonator rings up with a 1.6 us time constant and the detector bleeds with about 2 us, so det settles within about 10 us. It falls by 2.89 mV or more for each kOhm that Rm rises.
 
 ![Calibration at tt](plots/calibration.png)
 
-One calibration at tt with C0 of 4.15 pF (`make plots`, extracted): the TIA output at 5 MHz and the array code, which settles at 40 after 23 clocks.
+One calibration at tt with C0 of 4.15 pF (`make plots`, extracted): the TIA output at 5 MHz and the array code, which settles at 39 after 23 clocks.
 
 ## Measurement
 
 ![Detector output against Rm](plots/detector.png)
 
-det against Rm at tt with the code that calibration sets at 4.15 pF, 40 (`make datasheet`, extracted): 1.0084 V at 37 kOhm to 0.9974 V at 41 kOhm, 2.74 mV/kOhm.
+det against Rm at tt with the code that calibration sets at 4.15 pF, 39 (`make datasheet`, extracted): 1.0433 V at 37 kOhm to 1.0290 V at 41 kOhm, 3.58 mV/kOhm.
 
 ![TIA transimpedance](plots/transimpedance.png)
 
-The TIA's transimpedance with C0 of 6.0 pF and the whole array at each corner (`make datasheet`, extracted): 11.2 to 11.9 kOhm at 9.88 MHz.
+The TIA's transimpedance with C0 of 6.0 pF and the whole array at each corner (`make datasheet`, extracted): 13.4 to 19.4 kOhm at 9.88 MHz. Cf sets the gain at both 5 and 9.88 MHz.
 
 ![Model sweep](plots/model_sweep.png)
 
-The model swept from 8 to 12 MHz at tt with C0 of 4.15 pF and the calibrated code 40 (`make sweep`, model): fr of 9.8753 MHz and Q of 48.8, taken on the detector's input amplitude, with the -3 dB points at 9.7742 and 9.9766 MHz.
+The model swept from 8 to 12 MHz at tt with C0 of 4.15 pF and the calibrated code 39 (`make sweep`, model): fr of 9.8712 MHz and Q of 48.5, taken on the detector's input amplitude, with the -3 dB points at 9.7653 and 9.9687 MHz.
 
 ## Layout
 

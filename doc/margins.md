@@ -1,6 +1,6 @@
 # Clock margin and sine input
 
-Written by `make margins` (bench/sweeps.tcl) on 2026-12-21 at commit 5cb3346, from `signoff sim signoff/readout.toml` with the clock_margin and sine_input benches. Both simulate the whole readout on transistors, every block from its schematic and the array from its merged extraction. The corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff (1.98 V, 0 C, res and cap low).
+Written by `make margins` (bench/sweeps.tcl) on 2026-12-21 at commit 86978cc, from `signoff sim signoff/readout.toml` with the clock_margin and sine_input benches. Both simulate the whole readout on transistors, every block from its schematic and the array from its merged extraction. The corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff (1.98 V, 0 C, res and cap low).
 
 ## Clock margin
 
@@ -8,55 +8,71 @@ The comparator clock, reset release included, is moved by the shift from the del
 
 | Corner | C0 (pF) | Offset (mV) | Shift (ns) | Clock delay (ns) | Code | Code change | Balance (code) | Balance move (steps) | Clocks | Residual (fF) | In-phase (uS) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.00 | 0 | -5 | 19.33 | 11 | 0 | 11.957 | +0.031 | 23 | +16.0 | -0.28 |
-| tt | 3.00 | 0 | 0 | 24.33 | 11 | 0 | 11.926 | +0.000 | 23 | +16.0 | -0.28 |
-| tt | 3.00 | 0 | +5 | 29.33 | 11 | 0 | 11.895 | -0.031 | 23 | +16.0 | -0.28 |
-| tt | 4.15 | 0 | -5 | 19.34 | 40 | 0 | 40.581 | +0.039 | 23 | -0.2 | -0.54 |
-| tt | 4.15 | 0 | 0 | 24.34 | 40 | 0 | 40.542 | +0.000 | 23 | -0.2 | -0.54 |
-| tt | 4.15 | 0 | +5 | 29.34 | 40 | 0 | 40.502 | -0.040 | 23 | -0.2 | -0.54 |
-| tt | 6.00 | 0 | -5 | 19.35 | 86 | 0 | 86.649 | +0.063 | 23 | -0.3 | -1.24 |
-| tt | 6.00 | 0 | 0 | 24.35 | 86 | 0 | 86.586 | +0.000 | 23 | -0.3 | -1.24 |
-| tt | 6.00 | 0 | +5 | 29.35 | 86 | 0 | 86.523 | -0.063 | 23 | -0.3 | -1.24 |
-| tt | 4.15 | 0 | -10 | 14.34 | 40 | 0 | 40.623 | +0.081 | 23 | -0.2 | -0.54 |
-| tt | 4.15 | 0 | +10 | 34.34 | 40 | 0 | 40.461 | -0.081 | 23 | -0.2 | -0.54 |
-| tt | 4.15 | +10 | -5 | 19.34 | 41 | 0 | 41.700 | +0.052 | 23 | -40.4 | -0.51 |
-| tt | 4.15 | +10 | 0 | 24.34 | 41 | 0 | 41.648 | +0.000 | 23 | -40.4 | -0.51 |
-| tt | 4.15 | +10 | +5 | 29.34 | 41 | 0 | 41.624 | -0.024 | 23 | -40.4 | -0.51 |
-| tt | 4.15 | -10 | -5 | 19.34 | 39 | 0 | 39.454 | +0.028 | 23 | +39.3 | -0.59 |
-| tt | 4.15 | -10 | 0 | 24.34 | 39 | 0 | 39.426 | +0.000 | 23 | +39.3 | -0.59 |
-| tt | 4.15 | -10 | +5 | 29.34 | 39 | 0 | 39.370 | -0.056 | 23 | +39.3 | -0.59 |
-| ss_cold | 3.00 | 0 | -5 | 24.78 | 1 | 0 | 1.579 | +0.004 | 23 | +7.1 | +0.41 |
-| ss_cold | 3.00 | 0 | 0 | 29.78 | 1 | 0 | 1.575 | +0.000 | 23 | +7.1 | +0.41 |
-| ss_cold | 3.00 | 0 | +5 | 34.78 | 1 | 0 | 1.568 | -0.007 | 23 | +7.1 | +0.41 |
-| ss_cold | 4.15 | 0 | -5 | 24.79 | 26 | 0 | 26.327 | +0.029 | 23 | -7.1 | -0.46 |
-| ss_cold | 4.15 | 0 | 0 | 29.79 | 26 | 0 | 26.298 | +0.000 | 23 | -7.1 | -0.46 |
-| ss_cold | 4.15 | 0 | +5 | 34.79 | 26 | 0 | 26.265 | -0.033 | 23 | -7.1 | -0.46 |
-| ss_cold | 6.00 | 0 | -5 | 24.80 | 65 | 0 | 66.135 | +0.079 | 23 | +26.3 | -2.32 |
-| ss_cold | 6.00 | 0 | 0 | 29.80 | 65 | 0 | 66.056 | +0.000 | 23 | +26.3 | -2.32 |
-| ss_cold | 6.00 | 0 | +5 | 34.80 | 66 | +1 | 65.974 | -0.082 | 23 | -20.3 | -2.28 |
-| ss_cold | 4.15 | 0 | -10 | 19.79 | 26 | 0 | 26.355 | +0.057 | 23 | -7.1 | -0.46 |
-| ss_cold | 4.15 | 0 | +10 | 39.79 | 26 | 0 | 26.229 | -0.069 | 23 | -7.1 | -0.46 |
-| ss_cold | 4.15 | +10 | -5 | 24.79 | 27 | 0 | 27.242 | +0.041 | 23 | -53.6 | -0.50 |
-| ss_cold | 4.15 | +10 | 0 | 29.79 | 27 | 0 | 27.201 | +0.000 | 23 | -53.6 | -0.50 |
-| ss_cold | 4.15 | +10 | +5 | 34.79 | 27 | 0 | 27.180 | -0.021 | 23 | -53.6 | -0.50 |
-| ss_cold | 4.15 | -10 | -5 | 24.79 | 25 | 0 | 25.412 | +0.018 | 23 | +39.5 | -0.48 |
-| ss_cold | 4.15 | -10 | 0 | 29.79 | 25 | 0 | 25.394 | +0.000 | 23 | +39.5 | -0.48 |
-| ss_cold | 4.15 | -10 | +5 | 34.79 | 25 | 0 | 25.350 | -0.044 | 23 | +39.5 | -0.48 |
+| tt | 3.00 | 0 | -5 | 50.97 | 11 | 0 | 11.502 | -0.006 | 23 | -1.5 | +0.19 |
+| tt | 3.00 | 0 | 0 | 55.97 | 11 | 0 | 11.508 | +0.000 | 23 | -1.5 | +0.19 |
+| tt | 3.00 | 0 | +5 | 60.97 | 11 | 0 | 11.515 | +0.007 | 23 | -1.5 | +0.19 |
+| tt | 4.15 | 0 | -5 | 50.98 | 39 | 0 | 39.957 | +0.001 | 23 | +15.5 | -0.09 |
+| tt | 4.15 | 0 | 0 | 55.98 | 39 | 0 | 39.956 | +0.000 | 23 | +15.5 | -0.09 |
+| tt | 4.15 | 0 | +5 | 60.98 | 39 | 0 | 39.955 | -0.001 | 23 | +15.5 | -0.09 |
+| tt | 6.00 | 0 | -5 | 50.99 | 85 | 0 | 85.754 | +0.022 | 23 | +5.3 | -0.73 |
+| tt | 6.00 | 0 | 0 | 55.99 | 85 | 0 | 85.732 | +0.000 | 23 | +5.3 | -0.73 |
+| tt | 6.00 | 0 | +5 | 60.99 | 85 | 0 | 85.710 | -0.022 | 23 | +5.3 | -0.73 |
+| tt | 4.15 | 0 | -10 | 45.98 | 39 | 0 | 39.958 | +0.002 | 23 | +15.5 | -0.09 |
+| tt | 4.15 | 0 | +10 | 65.98 | 39 | 0 | 39.954 | -0.002 | 23 | +15.5 | -0.09 |
+| tt | 4.15 | +10 | -5 | 50.98 | 40 | 0 | 40.489 | +0.006 | 23 | -24.7 | -0.03 |
+| tt | 4.15 | +10 | 0 | 55.98 | 40 | 0 | 40.483 | +0.000 | 23 | -24.7 | -0.03 |
+| tt | 4.15 | +10 | +5 | 60.98 | 40 | 0 | 40.490 | +0.007 | 23 | -24.7 | -0.03 |
+| tt | 4.15 | -10 | -5 | 50.98 | 39 | 0 | 39.417 | -0.003 | 23 | +15.5 | -0.09 |
+| tt | 4.15 | -10 | 0 | 55.98 | 39 | 0 | 39.420 | +0.000 | 23 | +15.5 | -0.09 |
+| tt | 4.15 | -10 | +5 | 60.98 | 39 | 0 | 39.411 | -0.009 | 23 | +15.5 | -0.09 |
+| ss_cold | 3.00 | 0 | -5 | 54.75 | 1 | 0 | 1.452 | -0.029 | 23 | -2.5 | +1.06 |
+| ss_cold | 3.00 | 0 | 0 | 59.75 | 1 | 0 | 1.481 | +0.000 | 23 | -2.5 | +1.06 |
+| ss_cold | 3.00 | 0 | +5 | 64.75 | 1 | 0 | 1.511 | +0.030 | 23 | -2.5 | +1.06 |
+| ss_cold | 4.15 | 0 | -5 | 54.76 | 26 | 0 | 26.103 | -0.009 | 23 | -20.7 | +0.33 |
+| ss_cold | 4.15 | 0 | 0 | 59.76 | 26 | 0 | 26.112 | +0.000 | 23 | -20.7 | +0.33 |
+| ss_cold | 4.15 | 0 | +5 | 64.76 | 26 | 0 | 26.121 | +0.009 | 23 | -20.7 | +0.33 |
+| ss_cold | 6.00 | 0 | -5 | 54.77 | 65 | 0 | 65.762 | +0.035 | 23 | +7.4 | -1.32 |
+| ss_cold | 6.00 | 0 | 0 | 59.77 | 65 | 0 | 65.727 | +0.000 | 23 | +7.4 | -1.32 |
+| ss_cold | 6.00 | 0 | +5 | 64.77 | 65 | 0 | 65.692 | -0.035 | 23 | +7.4 | -1.32 |
+| ss_cold | 4.15 | 0 | -10 | 49.76 | 26 | 0 | 26.093 | -0.019 | 23 | -20.7 | +0.33 |
+| ss_cold | 4.15 | 0 | +10 | 69.76 | 26 | 0 | 26.131 | +0.019 | 23 | -20.7 | +0.33 |
+| ss_cold | 4.15 | +10 | -5 | 54.76 | 26 | 0 | 26.630 | -0.004 | 23 | -20.7 | +0.33 |
+| ss_cold | 4.15 | +10 | 0 | 59.76 | 26 | 0 | 26.634 | +0.000 | 23 | -20.7 | +0.33 |
+| ss_cold | 4.15 | +10 | +5 | 64.76 | 26 | 0 | 26.650 | +0.016 | 23 | -20.7 | +0.33 |
+| ss_cold | 4.15 | -10 | -5 | 54.76 | 25 | 0 | 25.576 | -0.014 | 23 | +26.7 | +0.31 |
+| ss_cold | 4.15 | -10 | 0 | 59.76 | 25 | 0 | 25.590 | +0.000 | 23 | +26.7 | +0.31 |
+| ss_cold | 4.15 | -10 | +5 | 64.76 | 25 | 0 | 25.591 | +0.001 | 23 | +26.7 | +0.31 |
 
-- With the computed delay, the largest residual is 26.3 fF with no offset and 53.6 fF with the 10 mV bound at vref.
-- With the clock 5 ns early or late, the code changes by at most 1, the balance moves by at most 0.082 step, and the largest residual is 26.3 fF with no offset and 53.6 fF with the 10 mV bound at vref.
-- With the clock 10 ns early or late, no code changes, the balance moves by at most 0.081 step, and the largest residual is 7.1 fF with no offset.
+- With the computed delay, the largest residual is 20.7 fF with no offset and 26.7 fF with the 10 mV bound at vref.
+- With the clock 5 ns early or late, no code changes, the balance moves by at most 0.035 step, and the largest residual is 20.7 fF with no offset and 26.7 fF with the 10 mV bound at vref.
+- With the clock 10 ns early or late, no code changes, the balance moves by at most 0.019 step, and the largest residual is 20.7 fF with no offset.
 
-## Sine input
+## Sine inputs
 
-The sine pin feeds drive_p's input divider (two 1.0 kOhm res_high_po to vcm) and drive_n's 778 ohm R1 to its virtual ground in parallel. The bench takes v(sine) over the current that the fixture's 50 ohm source delivers into the pin, at codes 0 and 127 with C0 of 4.15 pF and the resonator connected. The table gives the lower of the two codes' figures and the higher source voltage. The fixture holds no pad capacitance on the sine pin.
+The sine pin feeds drive_p's input divider and drive_n's R1 to its virtual ground in parallel, and sine_n is the far end of drive_p's divider and of its R1. Each pin's voltage is taken over the current that the fixture's 50 ohm source delivers into it, at codes 0 and 127 with C0 of 4.15 pF and the resonator connected, with sine_n the exact inverse of sine. The table gives the lower of the two codes' figures and the higher source voltage. The fixture holds no pad capacitance on either pin.
 
-| Corner | Re Z at 5 MHz (ohm) | Magnitude at 5 MHz (ohm) | Re Z at 9.88 MHz (ohm) | Magnitude at 9.88 MHz (ohm) | Source for 0.5 V at the pin (mV peak) | Pin from 0.5 V at the source (mV peak) |
-|---|---|---|---|---|---|---|
-| tt | 563.6 | 563.6 | 563.4 | 563.5 | 544.4 | 459.3 |
-| ss | 641.0 | 641.0 | 640.9 | 641.0 | 539.0 | 463.8 |
-| ss_cold | 612.9 | 612.9 | 612.8 | 613.0 | 540.8 | 462.3 |
-| ff | 491.3 | 491.3 | 491.1 | 491.1 | 550.9 | 453.8 |
+| Corner | Pin | Re Z at 5 MHz (ohm) | Magnitude at 5 MHz (ohm) | Re Z at 9.88 MHz (ohm) | Magnitude at 9.88 MHz (ohm) | Source for 0.5 V at the pin (mV peak) | Pin from 0.5 V at the source (mV peak) |
+|---|---|---|---|---|---|---|---|
+| tt | sine | 294.2 | 294.2 | 294.6 | 294.6 | 585.0 | 427.4 |
+| tt | sine_n | 292.9 | 292.9 | 293.4 | 293.4 | 585.3 | 427.1 |
+| ss | sine | 334.8 | 334.8 | 335.6 | 335.6 | 574.7 | 435.0 |
+| ss | sine_n | 333.3 | 333.4 | 334.3 | 334.4 | 575.0 | 434.8 |
+| ss_cold | sine | 320.3 | 320.3 | 321.1 | 321.1 | 578.1 | 432.5 |
+| ss_cold | sine_n | 318.8 | 318.9 | 319.8 | 320.0 | 578.4 | 432.2 |
+| ff | sine | 256.4 | 256.4 | 256.6 | 256.6 | 597.5 | 418.4 |
+| ff | sine_n | 255.1 | 255.2 | 255.3 | 255.4 | 598.0 | 418.1 |
 
-Codes 0 and 127 differ by at most 0.48 ohm. For 0.5 V peak at the pin, the host must supply 551 mV peak (open circuit) behind 50 ohm, the most over the corners (ff), and about 1.02 mA peak flows into the pin. The project's benches put 0.5 V peak at the source, so their pin sees 454 to 464 mV peak.
+Codes 0 and 127 differ by at most 0.23 ohm. For 0.5 V peak at a pin, the host must supply up to 598 mV peak (open circuit) behind 50 ohm (sine_n at ff), where about 1.96 mA peak flows into the pin. The project's benches put 0.5 V peak at the sources, so their pins see 418 to 435 mV peak.
+
+## Offset cost
+
+An offset at vref moves the linear circuit's balance at 5 MHz, and with it the code that the search finds. The offset_cost bench takes the balance at +10 and -10 mV at the calibration's clock and divides its move by the move for 20 fF more C0, at C0 of 4.15 pF. The step is the array's mean step seen through drive_n. The residual bench adds the offset row's bound, 10 mV, at both signs.
+
+| Corner | Cost (fF/mV) | The 10 mV bound (fF) | Step (fF) |
+|---|---|---|---|
+| tt | 2.15 | 21.5 | 40.4 |
+| ss | 2.44 | 24.4 | 46.8 |
+| ss_cold | 2.44 | 24.4 | 46.8 |
+| ff | 1.89 | 18.9 | 34.8 |
+| ff, 1.62 V, 85 C | 1.99 | 19.9 | 34.8 |
 
