@@ -344,7 +344,6 @@ proc corner_label {run} {
     return "$corner, [join $parts {, }]"
 }
 
-# One column for each run that printed figures, as {label figures}, and the
 # Closes a plan's document and fails when a run did.
 proc finish {handle failures} {
     global plan
@@ -357,6 +356,7 @@ proc finish {handle failures} {
     exit 0
 }
 
+# One column for each run that printed figures, as {label figures}, and the
 # runs that printed none.
 proc result_columns {results} {
     set columns {}

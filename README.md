@@ -457,7 +457,10 @@ others name their bench, run with `signoff sim` at the corner given.
   an hour earlier, before peakdet_gain went to reltol 1e-3, took 101.3
   CPU-minutes and 20 min 21 s. The machine's speed varies that much: the
   same calibration deck at tt took 33.5 CPU-seconds in the first run and
-  54.6 in the second. The ngspice runs of each bench in the CI run:
+  54.6 in the second. A last clean-clone run at commit 316f6fe, whose
+  changes since were in the documents alone, gave every figure identical in
+  118.2 CPU-minutes and 23 min 6 s, with nothing else running. The ngspice
+  runs of each bench in the CI run:
 
 | Bench | ngspice runs | CPU-minutes |
 |---|---|---|

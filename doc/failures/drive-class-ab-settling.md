@@ -8,4 +8,6 @@ Fix: RAB is 21 kOhm and returns to ibias, where MB's diode takes the charge; pbi
 
 - RAB of 52 kOhm to pbias: 8.1% at ss_cold (model bench).
 - RAB of 21 kOhm to pbias: 6.8% at ss_cold, drv's phase still settling with about 2 us through RF.
-- RAB of 21 kOhm to ibias: 2.6% at ss_cold, 0.9% at tt, 1.7% at ss and 0.6% at ff (model bench).
+- RAB of 21 kOhm to ibias: 2.6% at ss_cold, 0.9% at tt, 1.7% at ss and 0.6% at ff (model bench, schematic with the extracted array).
+
+Status: after M6 was widened (failure note "Second harmonic at ff, 1.62 V, 85 C") the CI run reads 3.20% at ss_cold and 2.21% at worst elsewhere.
