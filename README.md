@@ -83,9 +83,9 @@ signoff/array.toml` in the same CI run.
 | Setup slack at slow and fast (flow_setup_slow, flow_setup_fast) | at least 0 ns | 19.37 ns | slow | routed logic |
 | Hold slack at slow and fast (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.197 ns | fast | routed logic |
 
-Both stretch rows are met at every point. They are printed and gate
-nothing. signoff's table says "met on the schematic" for the rows of the
-readout configuration, and the From column says whether the bench held the
+Both stretch rows are met at every point that they name. They are printed
+and gate nothing. signoff's table says "met on the schematic" for the rows of
+the readout configuration, and the From column says whether the bench held the
 extracted array. signoff/pending holds one planted case that is kept as a
 miss (array_bits_exchanged) and one tool item: Magic's extraction counts the
 wiring inside each MIM's own plates on top of the kit's model
@@ -189,13 +189,15 @@ compares once more there. sat flags a search that ends at code 0 or 127 with
 the last decision pointing further out.
 
 The search ends at the largest code whose array does not exceed C0 plus the
-motional branch, which looks like 11.3 fF at 5 MHz. Without correction the
-residual would lie between -11.3 fF and one step less 11.3 fF. done switches
-in the centring cell (10.3 fF at tt, 0.265 to 0.285 of a step over the
-corners), which moves that interval toward zero. At zero offset the
-calibrations of the CI run left -20.7 to +15.5 fF over the four corners and
-three C0 (cal bench). Across one step at tt near 4.15 pF the residual runs
-from -19.6 to +15.5 fF with a mean of -2.0 fF (`make centring`,
+motional branch, once each trial's sample has settled. Near the first trial's
+decision point it has not, and the search can end above that code, as a case
+at ss with C0 near 5.86 pF did. The motional branch looks like 11.3 fF at
+5 MHz. Without correction the residual would lie between -11.3 fF and one step
+less 11.3 fF. done switches in the centring cell (10.3 fF at tt, 0.265 to
+0.285 of a step over the corners), which moves that interval toward zero. At
+zero offset the calibrations of the CI run left -20.7 to +15.5 fF over the
+four corners and three C0 (cal bench). Across one step at tt near 4.15 pF the
+residual runs from -19.6 to +15.5 fF with a mean of -2.0 fF (`make centring`,
 doc/centring.md).
 
 The cal bench also repeats the search on the linear circuit: the readout's
@@ -373,8 +375,8 @@ others name their bench, run with `signoff sim` at the corner given.
   bound costs about 20 to 24 fF, and the quantisation with the centring cell
   adds up to about 27 fF. The worst case in the CI run is 49.9 fF at ss_cold
   with 3.0 pF, and 30.4 fF at ff, 1.62 V, 85 C, so both stretch rows of the
-  residual are met at every point. The cost at C0 of 4.15 pF (offset_cost in
-  `make margins`, doc/margins.md):
+  residual are met at every point that they name. The cost at C0 of 4.15 pF
+  (offset_cost in `make margins`, doc/margins.md):
 
 | Corner | Cost (fF/mV) | The 10 mV bound (fF) | Mean step (fF) |
 |---|---|---|---|
