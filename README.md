@@ -191,14 +191,15 @@ the last decision pointing further out.
 The search ends at the largest code whose array does not exceed C0 plus the
 motional branch, once each trial's sample has settled. Near the first trial's
 decision point it has not, and the search can end above that code, as a case
-at ss with C0 near 5.86 pF did. The motional branch looks like 11.3 fF at
-5 MHz. Without correction the residual would lie between -11.3 fF and one step
-less 11.3 fF. done switches in the centring cell (10.3 fF at tt, 0.265 to
-0.285 of a step over the corners), which moves that interval toward zero. At
-zero offset the calibrations of the CI run left -20.7 to +15.5 fF over the
-four corners and three C0 (cal bench). Across one step at tt near 4.15 pF the
-residual runs from -19.6 to +15.5 fF with a mean of -2.0 fF (`make centring`,
-doc/centring.md).
+at ss with C0 near 5.86 pF did (one run of the readout with the extracted
+array and sar_cal under d_cosim, outside CI). The motional branch looks like
+11.3 fF at 5 MHz. Without correction the residual would lie between -11.3 fF
+and one step less 11.3 fF. done switches in the centring cell (10.3 fF at tt,
+0.265 to 0.285 of a step over the corners), which moves that interval toward
+zero. At zero offset the calibrations of the CI run left -20.7 to +15.5 fF
+over the four corners and three C0 (cal bench). Across one step at tt near
+4.15 pF the residual runs from -19.6 to +15.5 fF with a mean of -2.0 fF (`make
+centring`, doc/centring.md).
 
 The cal bench also repeats the search on the linear circuit: the readout's
 operating point and AC points at 5 MHz, sampled at the clock instant. It
@@ -459,9 +460,10 @@ others name their bench, run with `signoff sim` at the corner given.
   an hour earlier, before peakdet_gain went to reltol 1e-3, took 101.3
   CPU-minutes and 20 min 21 s. The machine's speed varies that much: the
   same calibration deck at tt took 33.5 CPU-seconds in the first run and
-  54.6 in the second. A last clean-clone run at commit 316f6fe, whose
-  changes since were in the documents alone, gave every figure identical in
-  118.2 CPU-minutes and 23 min 6 s, with nothing else running. The ngspice
+  54.6 in the second. A last clean-clone run at commit 1df05c5, whose
+  changes since were in the documents alone, gave the same worst residual
+  (49.9 fF) and noise (3.56 pA/rtHz) in 118.1 CPU-minutes and 20 min 45 s,
+  with nothing else running. The ngspice
   runs of each bench in the CI run:
 
 | Bench | ngspice runs | CPU-minutes |

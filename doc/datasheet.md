@@ -19,7 +19,7 @@ bonny-null reads a Butterworth-Van Dyke resonator for an implantable biochemical
 
 ## Features
 
-- C0 of 3.0, 4.15 and 6.0 pF cancelled at start-up to within 50 fF at the four corners with the comparator and TIA offset bound, 15.5 fF typical, and 30 fF at ff, 1.62 V and 85 C. Between those values the first trial can be decided before the TIA output has settled from the code change, and a case at ss with C0 near 5.86 pF failed 50 fF. The C0 range clears both ends by at least 2.2% at every corner, whether or not the MIMs' own overlap is counted.
+- C0 of 3.0, 4.15 and 6.0 pF cancelled at start-up to within 50 fF at the four corners with the comparator and TIA offset bound, 15.5 fF typical, and 30 fF at ff, 1.62 V and 85 C. Between those values the first trial can be decided before the TIA output has settled from the code change, and a case at ss with C0 near 5.86 pF failed 50 fF (one run of the readout with the extracted array and sar_cal under d_cosim, outside CI). The C0 range clears both ends by at least 2.2% at every corner, whether or not the MIMs' own overlap is counted.
 - Seven-bit binary array of cap_mim_m3_1 units on a common centroid, with a centring cell that halves the quantisation error.
 - Calibration done 23 clocks (4.6 us) after reset release, 26 when the search ends at code 0.
 - Sensitivity of 2.89 mV/kOhm or more at det over Rm of 37 to 41 kOhm at 9.88 MHz.
